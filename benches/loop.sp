@@ -1,0 +1,31 @@
+Regulated-drain loop gain and op-amp gain, closed-loop AC at VREF_D and at VREF_G
+vdd vdd 0 {vdd}
+iref 0 iref 100u
+vg g0 0 dc 0.6 ac 0
+rg g0 vref_g 1k
+vd d0 0 dc 0.3 ac 1
+rd d0 vref_d 1k
+ven en0 0 {vdd}
+ren en0 en 500
+venb enb0 0 0
+renb enb0 enb 500
+
+xbias 0 iref nbias pb_bias
+xcore vdd 0 vref_g vref_d nbias en enb icopy pb_core
+
+* compare node held near VMID
+vmid vm 0 0.55
+rl icopy vm 11k
+cl icopy 0 150f
+
+.control
+set num_threads=1
+op
+ac dec 20 1 1g
+wrdata drain_run.dat v(xcore.gc) v(xcore.x)
+alter vd acmag=0
+alter vg acmag=1
+ac dec 20 1 1g
+wrdata gate_run.dat v(xcore.gc) v(xcore.x)
+.endc
+.end

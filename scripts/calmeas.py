@@ -1,0 +1,103 @@
+#!/usr/bin/env python3
+"""Calibration figures from a run's waveforms: events, code, the unquantised code and the start-up margin."""
+
+import argparse
+import sys
+
+import numpy as np
+
+import waves
+
+CLOCK_S = 100e-9
+BITS = 5
+TRIALS = 5
+LSB_V = 15.5e-3  # one DAC unit through R_L at tt, from the static DAC sweep
+SETTLE_V = 0.25 * LSB_V
+SELF_BIASED = {"vcasp": 0.010, "vmid": SETTLE_V}
+NEAR_LSB = 4
+
+
+def word(w, prefix, index, threshold):
+    return sum(int(w[f"{prefix}{bit}"][index] > threshold) << bit for bit in range(BITS))
+
+
+def events(w, vdd):
+    """Times of power-good, EN_DET and DONE rising, and the falling clock edges of the five trials."""
+    time, half = w["time"], vdd / 2
+    found = {name: waves.crossings(time, w[name], half) for name in ("pg", "en_det", "done")}
+    if missing := [name for name, edges in found.items() if not len(edges)]:
+        raise ValueError(f"{', '.join(missing)} never rises")
+    start, detector, finish = (found[name][0] for name in ("pg", "en_det", "done"))
+    if not start < detector < finish:
+        raise ValueError("EN_DET does not rise between power-good and DONE")
+
+    # The first decision is the falling edge before the DAC word first leaves mid-scale.
+    inside = np.nonzero((time > detector) & (time < finish))[0]
+    words = np.array([word(w, "dac", i, half) for i in inside])
+    moved = inside[np.nonzero(words != words[0])[0]]
+    if not len(moved):
+        raise ValueError("the DAC word never leaves its first trial")
+    falling = waves.crossings(time, w["clk"], half, rising=False)
+    first = np.nonzero(falling < time[moved[0]])[0]
+    if not len(first) or first[-1] + TRIALS > len(falling):
+        raise ValueError("too few falling clock edges around the search")
+    trials = falling[first[-1]:first[-1] + TRIALS]
+    if trials[-1] > finish:
+        raise ValueError("DONE rises before the last trial")
+    return {"pg": start, "en_det": detector, "done": finish, "trials": trials}
+
+
+def unquantised(w, vdd, times, code):
+    """The code before rounding: a line through the compare-node difference against the DAC word at the
+    decisions of trials within NEAR_LSB of the final code, where the copy and the DAC are both linear."""
+    time = w["time"]
+    difference = w["cmp_p"] - w["vmid"]
+    samples = [(word(w, "dac", np.searchsorted(time, t - 2e-9), vdd / 2), np.interp(t - 2e-9, time, difference)) for t in times]
+    near = [(trial, value) for trial, value in samples if abs(trial - code) <= NEAR_LSB]
+    if len({trial for trial, _ in near}) < 2:
+        raise ValueError(f"fewer than two distinct trials near code {code}: {samples}")
+    slope, intercept = np.polyfit(*zip(*near), 1)
+    if slope >= 0:
+        raise ValueError(f"the compare node rises with the DAC word: {samples}")
+    return -intercept / slope, -slope
+
+
+def start_margin(w, found):
+    """Cycles from the last self-biased node settling to the first decision."""
+    time, compare = w["time"], found["trials"][0] - 1e-9
+    signals = {"difference": (w["cmp_p"] - w["vmid"], SETTLE_V)} | {name: (w[name], tolerance) for name, tolerance in SELF_BIASED.items()}
+    latest = max(waves.settled(time, signal, np.interp(compare, time, signal), tolerance, found["en_det"], compare)
+                 for signal, tolerance in signals.values())
+    return (found["trials"][0] - latest) / CLOCK_S
+
+
+def calibration(w, vdd):
+    found = events(w, vdd)
+    index = np.searchsorted(w["time"], found["done"] + 5e-9)
+    code = word(w, "code", index, vdd / 2)
+    value, lsb = unquantised(w, vdd, found["trials"], code)
+    return {
+        "code": code,
+        "code_unquantised": value,
+        "lsb_mv": lsb * 1e3,
+        "feed_word": word(w, "feed", index, vdd / 2),
+        "cal_cycles": (found["done"] - found["pg"]) / CLOCK_S,
+        "start_margin_cycles": start_margin(w, found),
+    }, found
+
+
+WANTED = ["pg", "clk", "en_det", "done", "cmp_p", "vmid", "vcasp"] + [f"{prefix}{bit}" for prefix in ("dac", "code", "feed") for bit in range(BITS)]
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("data", help="wrdata file of a calibration run")
+    parser.add_argument("--vdd", type=float, required=True)
+    arguments = parser.parse_args()
+    values, _ = calibration(waves.read(arguments.data, WANTED), arguments.vdd)
+    for name, value in values.items():
+        print(f"{name} = {value:.4g}")
+
+
+if __name__ == "__main__":
+    sys.exit(main())

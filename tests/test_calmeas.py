@@ -1,0 +1,88 @@
+import numpy as np
+import pytest
+
+import calmeas
+import waves
+
+VDD = 1.2
+CLOCK = 100e-9
+
+
+def calibration_waves(target=7.3, tau=100e-9, sign=1.0):
+    """A model calibration: power-good at 1 us, search as pb_sar does it, settling with time constant tau."""
+    time = np.arange(0, 4e-6, 0.5e-9)
+    clock_edges = 1.05e-6 + CLOCK * np.arange(40)
+    w = {"time": time, "clk": np.where(((time - 1.05e-6) % CLOCK) < CLOCK / 2, VDD, 0.0) * (time > 0.6e-6)}
+    w["pg"] = VDD * (time > 1.02e-6)
+    enable, done = clock_edges[2], clock_edges[28]
+    w["en_det"] = VDD * ((time > enable) & (time < done))
+    w["done"] = VDD * (time > done)
+    dac = np.zeros_like(time, dtype=int)
+    value, code = 16, 0
+    dac[(time > enable)] = 16
+    for trial, bit in enumerate((16, 8, 4, 2, 1)):
+        decide = clock_edges[22 + trial] + CLOCK / 2
+        keep = target > value
+        code = value if keep else value - bit
+        value = code + (bit >> 1) if bit > 1 else code
+        dac[time > decide + CLOCK / 2] = value
+    dac[time > done] = 0
+    for bit in range(5):
+        w[f"dac{bit}"] = VDD * ((dac >> bit) & 1)
+        w[f"code{bit}"] = VDD * ((code >> bit) & 1) * (time > done)
+        w[f"feed{bit}"] = VDD * (((31 - code) >> bit) & 1) * (time > done)
+    grow = 1 - np.exp(-np.clip(time - enable, 0, None) / tau)
+    w["vmid"] = 0.55 * grow
+    w["cmp_p"] = w["vmid"] + sign * 15.5e-3 * (target - dac) * grow
+    w["vcasp"] = 0.45 * grow
+    return w
+
+
+def test_known_calibration():
+    values, found = calmeas.calibration(calibration_waves(), VDD)
+    assert values["code"] == 7
+    assert values["feed_word"] == 24
+    assert values["code_unquantised"] == pytest.approx(7.3, abs=0.01)
+    assert values["lsb_mv"] == pytest.approx(15.5, rel=0.01)
+    assert values["cal_cycles"] == pytest.approx(28.3, abs=0.05)
+    assert found["trials"][0] == pytest.approx(1.05e-6 + 22.5 * CLOCK, abs=1e-9)
+
+
+def test_start_margin_follows_the_settling():
+    fast = calmeas.calibration(calibration_waves(tau=100e-9), VDD)[0]["start_margin_cycles"]
+    slow = calmeas.calibration(calibration_waves(tau=300e-9), VDD)[0]["start_margin_cycles"]
+    # The 0.55 V VMID step comes within 3.875 mV of its value at the first decision (20.5 cycles on) last.
+    for tau_cycles, margin in ((1, fast), (3, slow)):
+        settle = -tau_cycles * np.log(3.875e-3 / 0.55 + np.exp(-20.5 / tau_cycles))
+        assert margin == pytest.approx(20.5 - settle, abs=0.05)
+
+
+def test_other_codes_and_reversed_sign():
+    assert calmeas.calibration(calibration_waves(target=20.6), VDD)[0]["code"] == 20
+    assert calmeas.calibration(calibration_waves(target=1.2), VDD)[0]["code_unquantised"] == pytest.approx(1.2, abs=0.01)
+    with pytest.raises(ValueError):
+        calmeas.calibration(calibration_waves(sign=-1.0), VDD)
+
+
+def test_missing_vector_and_file(tmp_path):
+    w = calibration_waves()
+    path = tmp_path / "run.dat"
+    names = [name for name in w if name != "vcasp"]
+    np.savetxt(path, np.column_stack([w[name] for name in names]), header=" ".join(names), comments="")
+    with pytest.raises(ValueError):
+        waves.read(path, calmeas.WANTED)
+    with pytest.raises(OSError):
+        waves.read(tmp_path / "absent.dat")
+    path.write_text("time pg\n0 0\n1e-9 garbled\n")
+    with pytest.raises(ValueError):
+        waves.read(path)
+
+
+def test_mean_and_crossings():
+    time = np.linspace(0, 1, 1001)
+    assert waves.mean(time, 2 * time, 0.2, 0.6) == pytest.approx(0.8)
+    with pytest.raises(ValueError):
+        waves.mean(time, time, 0.5, 1.5)
+    square = np.sin(2 * np.pi * 5 * time - 0.3)
+    assert len(waves.crossings(time, square, 0.0)) == 5
+    assert waves.crossings(time, square, 0.0, rising=False)[0] == pytest.approx(0.1 + 0.3 / (10 * np.pi), abs=1e-3)

@@ -1,0 +1,60 @@
+import numpy as np
+import pytest
+
+import loopgain
+
+
+def two_pole(frequency, dc_gain, first, second):
+    s = 1j * frequency
+    return dc_gain / ((1 + s / first) * (1 + s / second))
+
+
+def runs(frequency, follower, opamp_minus, opamp_plus, source):
+    """Closed-loop node voltages for GC = a*VREF_D + b*X and X = f*GC + s*VREF_G."""
+    a, b, f = opamp_plus, opamp_minus, follower
+    drain = {"gc": a / (1 - b * f)}
+    drain["x"] = f * drain["gc"]
+    gate = {"x": source / (1 - b * f)}
+    gate["gc"] = b * gate["x"]
+    return drain, gate
+
+
+def test_known_loop_gain_and_margin():
+    frequency = np.logspace(0, 9, 901)
+    a_minus = -two_pole(frequency, 3000.0, 100.0, 1e9)
+    follower = 0.8 * np.ones_like(frequency) / (1 + 1j * frequency / 4e6)
+    drain, gate = runs(frequency, follower, a_minus, -a_minus * 1.02, 0.01)
+    loop, opamp = loopgain.solve(drain, gate)
+    assert np.allclose(loop, -a_minus * follower)
+    assert abs(opamp[0]) == pytest.approx(3000 * 1.01, rel=1e-3)
+    crossing, margin = loopgain.margins(frequency, loop)
+    # unity near 100 Hz * 2400 with the follower pole at 4 MHz below it: margin set by that pole
+    expected = 180 - 90 - np.degrees(np.arctan(crossing / 4e6))
+    assert margin == pytest.approx(expected, abs=0.5)
+    assert crossing == pytest.approx(2.4e5 / np.sqrt(1 + (2.4e5 / 4e6) ** 2), rel=0.02)
+
+
+def test_margin_falls_with_a_lower_second_pole():
+    frequency = np.logspace(0, 9, 901)
+    high = loopgain.margins(frequency, two_pole(frequency, 1e4, 100.0, 5e6))[1]
+    low = loopgain.margins(frequency, two_pole(frequency, 1e4, 100.0, 5e5))[1]
+    assert high > low + 20
+
+
+def test_gain_that_never_crosses_unity_fails():
+    frequency = np.logspace(0, 3, 31)
+    with pytest.raises(ValueError):
+        loopgain.margins(frequency, two_pole(frequency, 1e4, 1.0, 1e9))
+
+
+def test_missing_and_garbled_files_fail(tmp_path):
+    with pytest.raises(OSError):
+        loopgain.read(tmp_path / "absent.dat")
+    garbled = tmp_path / "garbled.dat"
+    garbled.write_text("1 2 3\n4 5\n")
+    with pytest.raises(ValueError):
+        loopgain.read(garbled)
+    short = tmp_path / "short.dat"
+    short.write_text("\n".join("1 0 0 1 0 0" for _ in range(20)))
+    with pytest.raises(ValueError):
+        loopgain.read(short)
