@@ -62,13 +62,23 @@ def unquantised(w, vdd, times, code):
     return -intercept / slope, -slope
 
 
-def start_margin(w, found):
-    """Cycles from the last self-biased node settling to the first decision."""
-    time, compare = w["time"], found["trials"][0] - 1e-9
+def start_margin(w, found, vdd):
+    """Cycles between the first decision instant from which every self-biased node stays settled and the first
+    trial. Nodes are sampled just before each falling clock edge, where the comparator decides, so the comparator's
+    own kicks between decisions do not count."""
+    time = w["time"]
+    falling = waves.crossings(time, w["clk"], vdd / 2, rising=False)
+    edges = falling[(falling > found["en_det"]) & (falling <= found["trials"][0] + 1e-12)]
+    if len(edges) < 2:
+        raise ValueError("no decision instants between EN_DET and the first trial")
     signals = {"difference": (w["cmp_p"] - w["vmid"], SETTLE_V)} | {name: (w[name], tolerance) for name, tolerance in SELF_BIASED.items()}
-    latest = max(waves.settled(time, signal, np.interp(compare, time, signal), tolerance, found["en_det"], compare)
-                 for signal, tolerance in signals.values())
-    return (found["trials"][0] - latest) / CLOCK_S
+    first = 0
+    for signal, tolerance in signals.values():
+        samples = np.interp(edges - 2e-9, time, signal)
+        outside = np.nonzero(np.abs(samples - samples[-1]) > tolerance)[0]
+        if len(outside):
+            first = max(first, outside[-1] + 1)
+    return (edges[-1] - edges[first]) / CLOCK_S
 
 
 def calibration(w, vdd):
@@ -82,7 +92,7 @@ def calibration(w, vdd):
         "lsb_mv": lsb * 1e3,
         "feed_word": word(w, "feed", index, vdd / 2),
         "cal_cycles": (found["done"] - found["pg"]) / CLOCK_S,
-        "start_margin_cycles": start_margin(w, found),
+        "start_margin_cycles": start_margin(w, found, vdd),
     }, found
 
 

@@ -51,10 +51,12 @@ def test_known_calibration():
 def test_start_margin_follows_the_settling():
     fast = calmeas.calibration(calibration_waves(tau=100e-9), VDD)[0]["start_margin_cycles"]
     slow = calmeas.calibration(calibration_waves(tau=300e-9), VDD)[0]["start_margin_cycles"]
-    # The 0.55 V VMID step comes within 3.875 mV of its value at the first decision (20.5 cycles on) last.
+    # The 0.55 V VMID step comes within 3.875 mV of its value at the first trial (20.5 cycles on) last,
+    # and the margin counts from the next decision instant (half a cycle past a whole cycle).
     for tau_cycles, margin in ((1, fast), (3, slow)):
         settle = -tau_cycles * np.log(3.875e-3 / 0.55 + np.exp(-20.5 / tau_cycles))
-        assert margin == pytest.approx(20.5 - settle, abs=0.05)
+        assert margin == pytest.approx(20.5 - (np.ceil(settle - 0.5) + 0.5), abs=0.01)
+    assert fast == pytest.approx(15, abs=0.01)
 
 
 def test_other_codes_and_reversed_sign():
