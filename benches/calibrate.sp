@@ -22,7 +22,7 @@ xsar vdd 0 clk pg cmp en_det dac4 dac3 dac2 dac1 dac0 feed4 feed3 feed2 feed1 fe
 xtop vdd 0 vref_g vref_d iref clk en_det dac4 dac3 dac2 dac1 dac0 feed4 feed3 feed2 feed1 feed0 done cmp ifeed pb_top
 
 * ring held, the feed is only loaded here
-xring vdd ifeed 0 ring_en a1 b1 ring_load
+xring ifeed 0 ring_en a1 b1 vdd ring_load
 
 .control
 set num_threads=1

@@ -10,7 +10,9 @@ ren en0 en 500
 venb enb0 0 0
 renb enb0 enb 500
 
-xbias 0 iref nbias pb_bias
+xbias 0 iref nbias pfeed pcasf pb_bias
+rpf vdd pfeed 20k
+rpc vdd pcasf 100k
 xcore vdd 0 vref_g vref_d nbias en enb icopy pb_core
 vmid vm 0 0.45
 rl icopy vm 11k

@@ -34,7 +34,7 @@ rclk clk_src clk 100
 
 xtop vdd 0 vref_g vref_d iref clk low low low low low low feed4 feed3 feed2 feed1 feed0 done cmp ifeed pb_top
 vring ring_gnd 0 0
-xring vdd ifeed ring_gnd ring_en a1 b1 ring_load
+xring ifeed ring_gnd ring_en a1 b1 vdd ring_load
 
 .control
 set num_threads=1

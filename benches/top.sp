@@ -23,7 +23,7 @@ xtop vdd 0 vref_g vref_d iref clk en_det dac4 dac3 dac2 dac1 dac0 feed4 feed3 fe
 
 * ring, its ground return measured for the feed current
 vring ring_gnd 0 0
-xring vdd ifeed ring_gnd ring_en a1 b1 ring_load
+xring ifeed ring_gnd ring_en a1 b1 vdd ring_load
 
 .control
 set num_threads=1

@@ -32,7 +32,8 @@ def events(w, vdd):
         raise ValueError("EN_DET does not rise between power-good and DONE")
 
     # The first decision is the falling edge before the DAC word first leaves mid-scale.
-    inside = np.nonzero((time > detector) & (time < finish))[0]
+    # The DAC bits follow EN_DET by a gate delay, so the reference word is read half a cycle later.
+    inside = np.nonzero((time > detector + CLOCK_S / 2) & (time < finish))[0]
     words = np.array([word(w, "dac", i, half) for i in inside])
     moved = inside[np.nonzero(words != words[0])[0]]
     if not len(moved):

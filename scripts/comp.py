@@ -11,6 +11,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 import calmeas
 import feed_table
 import ringmeas
@@ -82,9 +84,9 @@ def ring(name, header, netlist, folder, word):
     bits = [(f"word{bit}", (word >> bit) & 1) for bit in range(5)]
     simulate(name, header, netlist, body(ROOT / "benches/ring_run.sp", folder, bits).replace("ring_run.dat", f"{name}.dat"), folder)
     w = waves.read(folder / f"{name}.dat", ["a1", "b1", "vr", "iring"])
-    result = ringmeas.measure(w["time"], w["a1"], w["b1"], WINDOW_S)
-    result["feed"] = waves.mean(w["time"], w["iring"], w["time"][-1] - WINDOW_S, w["time"][-1])
-    return result
+    figures = ringmeas.measure(np.column_stack([w["time"], w["a1"], w["b1"], w["vr"]]), WINDOW_S)
+    feed = waves.mean(w["time"], w["iring"], w["time"][-1] - WINDOW_S, w["time"][-1])
+    return {"frequency": figures.freq_mhz * 1e6, "swing": figures.swing_v, "feed": feed}
 
 
 def main():

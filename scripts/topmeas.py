@@ -4,6 +4,8 @@
 import argparse
 import sys
 
+import numpy as np
+
 import calmeas
 import ringmeas
 import waves
@@ -16,14 +18,14 @@ def figures(w, vdd):
     time = w["time"]
     end = time[-1]
     feed = waves.mean(time, w["iring"], end - WINDOW_S, end)
-    ring = ringmeas.measure(time, w["a1"], w["b1"], WINDOW_S)
+    ring = ringmeas.measure(np.column_stack([time, w["a1"], w["b1"], w["vr"]]), WINDOW_S)
     return values | {
         "feed_ua": feed * 1e6,
         "idd_cal_ua": waves.mean(time, w["idd"], found["en_det"], found["done"]) * 1e6,
         "idd_run_ua": (waves.mean(time, w["idd"], end - WINDOW_S, end) - feed) * 1e6,
-        "ring_mhz": ring["frequency"] / 1e6,
-        "ring_swing_mv": ring["swing"] * 1e3,
-        "ring_node_v": waves.mean(time, w["vr"], end - WINDOW_S, end),
+        "ring_mhz": ring.freq_mhz,
+        "ring_swing_mv": ring.swing_v * 1e3,
+        "ring_node_v": ring.ring_node_v,
     }
 
 

@@ -1,10 +1,22 @@
 * Bias generator from the 100 uA reference
-.subckt pb_bias VSS IREF NBIAS
+.subckt pb_bias VSS IREF NBIAS PFEED PCASF
 
-* The IREF pin doubles as the cascode bias VCASN, 0.2 V above the diode, and drives gates only.
-XRC IREF NBIAS VSS rsil w=0.5u l=140u b=0 $ about 2 kohm, 0.2 V of cascode margin at 100 uA
-XMREF NBIAS NBIAS VSS VSS sg13_lv_nmos w=32u l=2u ng=16 as=6.68p ad=6.08p ps=42.7u pd=38.1u $ 64 DAC units of 0.5u/2u
+* Cascoded reference diode. The IREF pin sits 0.3 V above NBIAS and doubles as VCASN, the gate of every
+* NMOS cascode, so it drives gates only.
+XRC IREF NBIAS VSS rsil w=1u l=420u b=0 $ about 3 kohm, 0.3 V at 100 uA
+XMREFC NBIAS IREF MID VSS sg13_lv_nmos w=32u l=2u ng=16 as=6.68p ad=6.08p ps=42.7u pd=38.1u $ as the diode, holds MID near 0.3 V
+XMREF MID NBIAS VSS VSS sg13_lv_nmos w=32u l=2u ng=16 as=6.68p ad=6.08p ps=42.7u pd=38.1u $ 64 DAC units of 0.5u/2u
 
+* feed reference sink, 12.5 uA
+XMF FMID NBIAS VSS VSS sg13_lv_nmos w=4u l=2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ two diode fingers, 1/8 of IREF
+XMFC PFEED IREF FMID VSS sg13_lv_nmos w=4u l=2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ FMID matched to MID, flat over supply
+
+* feed cascode bias sink, 2.5 uA
+XMP PCASF NBIAS VSS VSS sg13_lv_nmos w=0.8u l=2u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u $ bias only, PCASF moves 1 mV with it
+
+* wire loads
 Cw1 NBIAS VSS 20f
-Cw2 IREF VSS 10f
+Cw2 IREF VSS 20f
+Cw3 MID VSS 2f
+Cw4 FMID VSS 1f
 .ends pb_bias

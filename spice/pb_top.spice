@@ -42,7 +42,7 @@ XFB1 FB1 FEED1 VDD VSS sg13g2_inv_1
 XFB0 FB0 FEED0 VDD VSS sg13g2_inv_1
 
 * analog blocks
-XBIAS VDD VSS IREF FEN NBIAS PFEED PCASF pb_bias
+XBIAS VSS IREF NBIAS PFEED PCASF pb_bias
 XCORE VDD VSS VREF_G VREF_D NBIAS EN ENB CMP_P pb_core
 XDAC VDD VSS NBIAS IREF B4 B3 B2 B1 B0 BB4 BB3 BB2 BB1 BB0 CMP_P pb_dac
 XLOAD VDD VSS EN CMP_P VMID pb_load

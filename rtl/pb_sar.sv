@@ -1,0 +1,86 @@
+`timescale 1ns / 1ps
+
+// pb_sar runs one process calibration each time power-good rises. It enables the detector, waits
+// for it to settle, finds the 5-bit process code by an MSB-first successive-approximation search and
+// then loads the feed word from the code. Once DONE is set, the kit's clock-gate cell stops the clock
+// of every flop, so the block holds its outputs without switching until power-good falls.
+module pb_sar (
+    input  logic       clk,
+    input  logic       pg,
+    input  logic       cmp,
+    output logic       en_det,
+    output logic [4:0] dac,
+    output logic [4:0] feed,
+    output logic [4:0] code,
+    output logic       done,
+    output logic       ring_en
+);
+
+  `include "pb_feed_table.svh"
+
+  // Count seen at the edges of cycles 23, 27 and 28
+  localparam logic [4:0] FirstRead = 5'd20;
+  localparam logic [4:0] LastRead = 5'd24;
+  localparam logic [4:0] Finish = 5'd25;
+
+  logic [1:0] pg_sync;
+  logic [4:0] count;
+  logic       gated_clock;
+
+  logic [4:0] trial;
+  logic [4:0] decided;
+
+  // Clock gate
+  sg13g2_lgcp_1 clock_gate (
+      .GCLK(gated_clock),
+      .CLK (clk),
+      .GATE(~done)
+  );
+
+  // Search step
+  assign trial   = 5'b10000 >> (count - FirstRead);
+  assign decided = cmp ? dac : (dac & ~trial);
+
+  always_ff @(posedge gated_clock or negedge pg) begin
+    if (!pg) begin
+      pg_sync <= 2'b00;
+      count   <= 5'd0;
+      en_det  <= 1'b0;
+      dac     <= 5'd0;
+      code    <= 5'd0;
+      feed    <= 5'd0;
+      done    <= 1'b0;
+    end else begin
+      pg_sync <= {pg_sync[0], 1'b1};
+
+      // Start
+      if (pg_sync[1] && !en_det && !done) begin
+        en_det <= 1'b1;
+        dac    <= 5'b10000;
+      end
+
+      if (en_det) begin
+        count <= count + 5'd1;
+
+        // Bit trials
+        if (count >= FirstRead && count <= LastRead) dac <= decided | (trial >> 1);
+        if (count == LastRead) code <= decided;
+
+        // Hold
+        if (count == Finish) begin
+          en_det <= 1'b0;
+          feed   <= feed_word(code);
+          done   <= 1'b1;
+        end
+      end
+    end
+  end
+
+  // The ring start hold is released half a cycle after DONE, on the falling edge, which is the
+  // last edge the gate lets through.
+  always_ff @(negedge gated_clock or negedge pg) begin
+    if (!pg) ring_en <= 1'b0;
+    else ring_en <= done;
+  end
+
+endmodule

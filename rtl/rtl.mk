@@ -1,0 +1,45 @@
+# pb_sar logic: feed table, Icarus benches, synthesis to kit cells and the d_cosim image
+
+PYTHON ?= python3
+RTL_BUILD := build/rtl
+RTL_KIT_VERILOG = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/sg13g2_stdcell.v \
+                  $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/sg13g2_udp.v
+RTL_SOURCES := rtl/pb_sar.sv rtl/pb_feed_table.svh
+
+.PHONY: rtl rtl-logic rtl-logic-netlist rtl-check rtl-test
+
+rtl: $(RTL_BUILD)/pb_sar_cells.spice $(RTL_BUILD)/pb_sar_cosim.vvp
+
+rtl/pb_feed_table.svh: scripts/feed_table.py
+	$(PYTHON) scripts/feed_table.py $@
+
+# Synthesis
+$(RTL_BUILD)/pb_sar.json $(RTL_BUILD)/pb_sar_synth.v &: $(RTL_SOURCES) scripts/synth_pb_sar.tcl
+	mkdir -p $(RTL_BUILD)
+	TMPDIR=/tmp yosys -q -l $(RTL_BUILD)/synth.log -c scripts/synth_pb_sar.tcl
+
+$(RTL_BUILD)/pb_sar_cells.spice: $(RTL_BUILD)/pb_sar.json scripts/netlist_spice.py
+	$(PYTHON) scripts/netlist_spice.py $< $@
+
+# d_cosim image, with pb_sar as the only top module
+$(RTL_BUILD)/pb_sar_cosim.vvp: $(RTL_SOURCES)
+	mkdir -p $(RTL_BUILD)
+	iverilog -g2012 -I rtl -s pb_sar -o $@ rtl/pb_sar.sv $(RTL_KIT_VERILOG) 2> $(RTL_BUILD)/pb_sar_cosim.log
+
+# Benches
+rtl-logic: rtl/pb_feed_table.svh
+	$(PYTHON) scripts/logic_bench.py
+
+rtl-logic-netlist: $(RTL_BUILD)/pb_sar_synth.v
+	$(PYTHON) scripts/logic_bench.py --netlist
+
+rtl-test: $(RTL_BUILD)/pb_sar_cells.spice
+	$(PYTHON) -m pytest -q tests/test_synth.py tests/test_feed_table.py
+
+# Transistor-level cells beside the d_cosim RTL, about six minutes of one ngspice thread
+rtl-check: $(RTL_BUILD)/pb_sar_cells.spice $(RTL_BUILD)/pb_sar_cosim.vvp
+	mkdir -p $(RTL_BUILD)/check
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit rtl/pb_sar_check.spice $(RTL_BUILD)/pb_sar_cells.spice $(RTL_BUILD)/check/
+	sed 's#$$ROOT#$(CURDIR)#' benches/pb_sar_cosim.spice > $(RTL_BUILD)/check/pb_sar_cosim.spice
+	cd $(RTL_BUILD)/check && PDK=ihp-sg13g2 ngspice -b pb_sar_check.spice > check.log 2>&1
+	grep -E '^(logic_idd|en_|done_|ring_en_|cycles_|dac_settle|code_|feed_)[a-z_]* = ' $(RTL_BUILD)/check/check.log
