@@ -29,7 +29,7 @@ set num_threads=1
 set wr_vecnames
 set wr_singlescale
 save v(pg) v(clk) v(en_det) v(done) v(dac4) v(dac3) v(dac2) v(dac1) v(dac0) v(code4) v(code3) v(code2) v(code1) v(code0) v(feed4) v(feed3) v(feed2) v(feed1) v(feed0) v(xtop.cmp_p) v(xtop.vmid) v(xtop.xcore.vcasp)
-tran 0.2n 3.95u 0 1n
+tran 0.2n 3.95u 0 2n
 let cmp_p = v(xtop.cmp_p)
 let vmid = v(xtop.vmid)
 let vcasp = v(xtop.xcore.vcasp)

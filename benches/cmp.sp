@@ -1,18 +1,18 @@
 Comparator and compare-node load through an SAR-like sequence and a slow ramp
 
-* Supplies, one a block
+* Supplies, one a block and one for the bench sources and load
 Vddl vddl 0 {vdd}
 Vddc vddc 0 {vdd}
 Vddb vddb 0 {vdd}
 
 * Enable, high from 200 ns to 11.7 us
 Ven en_src 0 PWL(0 0 200n 0 200.2n {vdd} 11700n {vdd} 11700.2n 0)
-Ren en_src en 200
+Ren en_src en 1k
 Cwen en 0 5f
 
 * Comparator clock, rising on each falling CLK edge while enabled
 Vclk clk_src 0 PULSE(0 {vdd} 249.9n 0.2n 0.2n 49.8n 100n 115)
-Rclk clk_src clkc 200
+Rclk clk_src clkc 1k
 Cwclk clkc 0 5f
 
 * Sense copy, 7.5 LSB, and its drain capacitance
@@ -45,11 +45,11 @@ Cwqin qin 0 2f
 
 .control
 set num_threads=1
-save v(cmp_p) v(vmid) v(q) v(xcmp.op) v(xcmp.on) i(vddl) i(vddc) v(vddc)
-tran 0.1n 12100n 0 2n
+save v(cmp_p) v(vmid) v(q) v(xcmp.op) v(xcmp.on) v(xcmp.nb) i(vddl) i(vddc) v(vddc)
+tran 0.1n 12100n 0 1n
 
 * Uniform 0.1 ns samples, so that a time maps to an index
-linearize v(cmp_p) v(vmid) v(q) v(xcmp.op) v(xcmp.on) i(vddl) i(vddc) v(vddc)
+linearize v(cmp_p) v(vmid) v(q) v(xcmp.op) v(xcmp.on) v(xcmp.nb) i(vddl) i(vddc) v(vddc)
 let step = 0.1e-9
 let vhalf = v(vddc)[0]/2
 let lsb = 1.5625e-6
@@ -118,9 +118,14 @@ if found eq 0
   quit 1
 end
 let edge = 3650e-9 + j*100e-9
-let ifirst = -0.8 + 1.6*(edge - 3600e-9)/8000e-9
-let offset_lsb = ifirst - 0.01
+let offset_lsb = (j - 40)/50
 let offset_mv = 1e3*(vid[floor((edge - 1e-9)/step + 0.5)] + vid[floor((edge - 101e-9)/step + 0.5)])/2
+
+* Bias start-up, the time from EN until the tail gate is within 5 % of its settled value
+let enable = floor(200e-9/step + 0.5)
+let settled = floor(2200e-9/step + 0.5)
+let rising = v(xcmp.nb)[enable,settled] lt 0.95*v(xcmp.nb)[settled]
+let bias_start_ns = 1e9*step*mean(rising)*length(rising)
 
 * Supply currents while calibrating and after power-down
 let idd_load_ua = -1e6*mean(i(vddl)[floor(2200e-9/step + 0.5),floor(3400e-9/step + 0.5)])
@@ -129,6 +134,6 @@ let idd_off_na = -1e9*mean(i(vddl)[floor(11900e-9/step + 0.5),floor(12099e-9/ste
 let q_off_v = v(q)[floor(12099e-9/step + 0.5)]
 
 print wrong_decisions margin_mv kickback_mv kickback_diff_mv preamp_gain lsb_mv vmid_v
-print offset_lsb offset_mv idd_load_ua idd_cmp_ua idd_off_na q_off_v
+print offset_lsb offset_mv bias_start_ns idd_load_ua idd_cmp_ua idd_off_na q_off_v
 .endc
 .end

@@ -10,8 +10,8 @@ xdiode diode_mid nbias VSS VSS sg13_lv_nmos w=32u l=2u ng=16 as=6.68p ad=6.08p p
 xfeed_main feed_mid nbias VSS VSS sg13_lv_nmos w=4u l=2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ two diode fingers, 1/8 of IREF
 xfeed_cascode PFEED IREF feed_mid VSS sg13_lv_nmos w=4u l=2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ holds feed_mid at diode_mid
 
-* PCASF sink, 2.5 uA
-xcascode_bias PCASF nbias VSS VSS sg13_lv_nmos w=0.8u l=2u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u $ bias only, PCASF moves 1 mV with it
+* PCASF sink, 2.3 uA
+xcascode_bias PCASF nbias VSS VSS sg13_lv_nmos w=0.7u l=2u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u $ bias only, keeps both sinks within 15 uA
 
 * Wire loads
 Cwnbias nbias VSS 10f

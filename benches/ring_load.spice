@@ -2,7 +2,7 @@
 .subckt ring_load VR VSS RING_EN A1 B1 VDD
 
 * Stage 1, crossed from stage 4
-xmain_A1_p A1 B4 VR VR sg13_lv_pmos w=5.2u l=0.13u ng=1 as=1.768p ad=1.768p ps=11.08u pd=11.08u $ sets VR at 0.77 V with 148 uA at ss and -40 C
+xmain_A1_p A1 B4 VR VR sg13_lv_pmos w=5.2u l=0.13u ng=1 as=1.768p ad=1.768p ps=11.08u pd=11.08u $ VR 0.76 V with 148 uA at ss and -40 C
 xmain_A1_n A1 B4 VSS VSS sg13_lv_nmos w=2u l=0.2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ L 0.2u, stronger than 0.13u at low VGS
 xcross_A1_p A1 B1 VR VR sg13_lv_pmos w=2.6u l=0.13u ng=1 as=0.884p ad=0.884p ps=5.88u pd=5.88u $ half the main width, keeps the equal-sides state unstable
 xcross_A1_n A1 B1 VSS VSS sg13_lv_nmos w=1u l=0.2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ half the main width

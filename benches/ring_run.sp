@@ -41,7 +41,8 @@ set num_threads=1
 set wr_vecnames
 set wr_singlescale
 save v(a1) v(b1) v(ifeed) i(vring)
-tran 5p 170n 0 5p
+option trtol=1
+tran 0.1n 170n
 let vr = v(ifeed)
 let iring = i(vring)
 wrdata ring_run.dat a1 b1 vr iring

@@ -3,8 +3,11 @@
 
 Each die is calibrated on transistors with pb_sar on Icarus, then its ring runs at the feed word of its own
 code. The corner's die runs once more at the typical die's feed word, which is the uncompensated case.
+With --drift the corner's die calibrates at the other end of the temperature range and keeps its code
+while it runs at the corner's temperature, as a die that warms or cools after start-up does.
 """
 
+import argparse
 import os
 import re
 import subprocess
@@ -23,6 +26,8 @@ TYPICAL = [(r"\bmos_(ss|ff|sf|fs)\b", "mos_tt"), (r"\bres_(wcs|bcs)\b", "res_typ
            (r"\bhbt_(wcs|bcs)\b", "hbt_typ"), (r"\bdio_(ss|ff)\b", "dio_tt")]
 FAILURE = re.compile(r"(?im)^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|no such vector")
 WINDOW_S = 50e-9
+# The buffers of pb_top are kit cells, which the command's netlist of our own cells leaves out.
+STDCELLS = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 
 def typical_header(text):
@@ -65,7 +70,7 @@ def include(path, folder):
 
 def simulate(name, header, netlist, text, folder):
     deck = folder / f"{name}.sp"
-    deck.write_text(f"* {name}\n{header}\n.include {netlist}\n{text}\n.end\n")
+    deck.write_text(f"* {name}\n{header}\n.include {netlist}\n.include {STDCELLS}\n{text}\n.end\n")
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=3600)
     log = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(log)
@@ -89,7 +94,17 @@ def ring(name, header, netlist, folder, word):
     return {"frequency": figures.freq_mhz * 1e6, "swing": figures.swing_v, "feed": feed}
 
 
+def at_temperature(header, temperature):
+    text, count = re.subn(r"(?m)^\.temp\s+\S+", f".temp {temperature:g}", header)
+    if count != 1:
+        raise ValueError("the header has no single .temp line")
+    return text
+
+
 def main():
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("--drift", action="store_true", help="calibrate the die at the opposite end of -40 to 125 C")
+    arguments = parser.parse_args()
     folder = Path(os.environ["SIGNOFF_DIR"])
     netlist = Path(os.environ["SIGNOFF_NETLIST"])
     vdd = float(os.environ["SIGNOFF_VDD"])
@@ -99,7 +114,9 @@ def main():
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
     typical = typical_header(header)
 
-    die = calibrate("die", header, netlist, folder, vdd)
+    temperature = float(os.environ["SIGNOFF_TEMP"])
+    start = (125.0 if temperature < 42.5 else -40.0) if arguments.drift else temperature
+    die = calibrate("die", at_temperature(header, start), netlist, folder, vdd)
     reference = calibrate("typical", typical, netlist, folder, vdd)
     table = feed_table.check_table(feed_table.FEED_WORDS)
     compensated = ring("ring_die", header, netlist, folder, table[die["code"]])
@@ -109,6 +126,7 @@ def main():
     gap = reference["code"] - die["code"] if process == "ss" else die["code"] - reference["code"]
     error = abs(compensated["frequency"] / target["frequency"] - 1) * 100
     spread = abs(uncompensated["frequency"] / target["frequency"] - 1) * 100
+    print(f"calibration_temp = {start:g}")
     print(f"code_die = {die['code']}")
     print(f"code_typical = {reference['code']}")
     print(f"code_die_unquantised = {die['code_unquantised']:.3f}")

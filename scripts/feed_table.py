@@ -7,12 +7,14 @@ from pathlib import Path
 
 import numpy as np
 
-# Feed word for each process code 0 to 31
+# Feed word for each process code 0 to 31, as printed by scripts/feed_fit.py from the ring's frequency and
+# the sense current (schematic runs recorded in doc/ring_frequency.csv and doc/sense_current.csv). The ring is
+# current-fed and moves only about 7% with process at a fixed current, so the table spans 148 to 105 uA.
 FEED_WORDS = [
-    31, 30, 29, 28, 27, 26, 25, 24,
-    23, 22, 21, 20, 19, 18, 17, 16,
-    15, 14, 13, 12, 11, 10, 9, 8,
-    7, 6, 5, 4, 3, 2, 1, 0,
+    31, 31, 30, 28, 27, 26, 25, 24,
+    23, 23, 22, 22, 21, 21, 21, 20,
+    20, 20, 19, 19, 19, 19, 19, 18,
+    18, 18, 18, 18, 18, 17, 17, 17,
 ]
 
 # pb_feed base leg and unit leg

@@ -1,24 +1,24 @@
-* Compare-node comparator: preamplifier, StrongARM latch and SR latch
+* Comparator of the compare node, a preamplifier ahead of a StrongARM latch
 
 .subckt pb_cmp VDD VSS EN INP INN CLKC Q
 
 * Enable inverse
-XMENP ENB EN VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; minimum, drives four gates
+XMENP ENB EN VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; minimum, drives six gates
 XMENN ENB EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum
 CwENB ENB VSS 2f
 
 * Analog supply header
 * Long-channel NMOS leak up to 50 nA/um at ff and 125 C, so the bias and preamplifier
 * hang on a switched rail to keep the disabled current in the nA range.
-XMHDR VDDA ENB VDD VDD sg13_lv_pmos w=16u l=0.3u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u ; 10 mV drop at 20 uA, 60 nA off at ff 125 C
+XMHDR VDDA ENB VDD VDD sg13_lv_pmos w=16u l=0.3u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u ; under 10 mV drop, about 30 nA off at ff and 125 C
 CwVDDA VDDA VSS 5f
 
 * Constant-gm bias
-* The mirror loop sets nUt*ln(4) across RB, so the preamplifier's gm*R stays near a
+* The mirror loop sets about nUt*ln(4) across RB, so the preamplifier's gm*R stays near a
 * fixed ratio of resistors over corner and temperature.
 XMB1 NB NB VSS VSS sg13_lv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; same inversion level as the input pair
 XMB2 PB NB NR VSS sg13_lv_nmos w=40u l=1u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u ; four times XMB1
-XRB NR VSS VSS rsil w=0.5u l=100u b=23 ; 32 kohm, 1.5 uA a branch
+XRB NR VSS VSS rsil w=0.5u l=100u b=23 ; 32 kohm, 1.8 uA a branch at typical
 XMB3 PB PB VDDA VDD sg13_lv_pmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; long, equal mirror
 XMB4 NB PB VDDA VDD sg13_lv_pmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; long, equal mirror
 CwNB NB VSS 5f
@@ -60,7 +60,7 @@ CwCLKI CLKI VSS 5f
 
 * StrongARM latch
 XMST ST CLKI VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u ; tail
-XMLP XS OP ST VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 2 um2, 3.9 mV of offset before the preamplifier's gain, and half the kick of 4 um2
+XMLP XS OP ST VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 2 um2, its 3.9 mV of offset is divided by the preamplifier gain
 XMLN XR ON ST VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; matched to XMLP
 XMNS SETB RSTB XS VSS sg13_lv_nmos w=3u l=0.5u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u ; latch pair, 1.5 um2 so its offset stays below the input pair's
 XMNR RSTB SETB XR VSS sg13_lv_nmos w=3u l=0.5u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
@@ -78,7 +78,7 @@ CwRSTB RSTB VSS 3f
 
 * Latch output buffers
 * SETB and RSTB each drive one inverter of the same size, so their loads do not depend on
-* the state held in the SR latch. A state-dependent load showed up as 3 mV of offset.
+* the state held in the SR latch. A state-dependent load gave 3 mV of systematic offset.
 XMSP SET SETB VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; small load on the latch
 XMSN SET SETB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMRP RST RSTB VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; matched to XMSP

@@ -12,16 +12,20 @@ xref4_main m_ref4 PFEED VDD VDD sg13_lv_pmos w=5.077u l=1u ng=1 as=1.726p ad=1.7
 xref4_casc PFEED PCASF m_ref4 VDD sg13_lv_pmos w=1.5231u l=0.3u ng=1 as=0.5179p ad=0.5179p ps=3.726u pd=3.726u $ as ref1_casc
 
 * Cascode bias
-xbias PCASF PCASF VDD VDD sg13_lv_pmos w=0.6u l=1u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ mirror VDS 0.10 to 0.16 V
+xbias PCASF PCASF VDD VDD sg13_lv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ mirror VDS 0.10 to 0.18 V
 
 * Enable
 xenable_n enb EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum
 xenable_p enb EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ minimum
 
+* Each leg switches at its cascode drains, so the mirror and cascode gates keep their
+* charge when the leg turns on. Switching the cascode gates instead put about 0.1 pC
+* into PCASF, and IFEED needed 200 to 300 ns to settle. FB4 to FB0 are not used by this gating.
+
 * Base leg, 16 units and a 0.77 unit trim
 xbase1_main m_base1 PFEED VDD VDD sg13_lv_pmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ L 1u, weak inversion at 3.1 uA
 xbase1_casc c_base1 PCASF m_base1 VDD sg13_lv_pmos w=1.5u l=0.3u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ short, small gate charge at enable
-xbase1_switch IFEED enb c_base1 VDD sg13_lv_pmos w=2.5u l=0.2u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u $ drop 10 mV at 3.1 uA, L 0.2u for leakage
+xbase1_switch IFEED enb c_base1 VDD sg13_lv_pmos w=2.5u l=0.2u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u $ drop 10 to 30 mV at 3.1 uA, L 0.2u for leakage
 xbase2_main m_base2 PFEED VDD VDD sg13_lv_pmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ unit
 xbase2_casc c_base2 PCASF m_base2 VDD sg13_lv_pmos w=1.5u l=0.3u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ unit
 xbase2_switch IFEED enb c_base2 VDD sg13_lv_pmos w=2.5u l=0.2u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u $ unit

@@ -16,7 +16,9 @@ import netlist_spice  # noqa: E402
 
 PORTS = ("VDD VSS clk pg cmp en_det dac4 dac3 dac2 dac1 dac0 feed4 feed3 feed2 feed1 feed0 "
          "code4 code3 code2 code1 code0 done ring_en")
-FLOPS = 25
+# Two synchroniser flops, count, dac, code, feed, done and ring_en. Yosys merges the feed flop of any bit that
+# the feed table holds constant with done, which leaves 24 with the fitted table (feed4 is always 1).
+FLOPS = 24
 
 
 def convert(source, output, *options):
