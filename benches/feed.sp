@@ -1,5 +1,4 @@
 Feed current at codes 0, 16 and 31 with the supply stepped from 1.08 to 1.32 V
-.include feed_bias.spice
 .include ring_load.spice
 
 * Supply, one plateau of 1 us each at 1.08, 1.2, 1.32 V and the corner's vdd, for each code
@@ -36,7 +35,7 @@ xbuf_done_b done_b in_done vdd 0 sg13g2_inv_1
 xbuf_done en done_b vdd 0 sg13g2_inv_1
 
 * Feed and its bias
-xbias iref 0 pfeed pcasf feed_bias
+xbias 0 iref nbias pfeed pcasf pb_bias
 xfeed vdd 0 pfeed pcasf en f4 f3 f2 f1 f0 fb4 fb3 fb2 fb1 fb0 ifeed pb_feed
 vifeed ifeed ring 0
 

@@ -1,5 +1,4 @@
 Ring at feed word 16, released half a clock cycle after DONE
-.include feed_bias.spice
 .include ring_load.spice
 
 * Supply and reference
@@ -37,7 +36,7 @@ xbuf_ring_en_b ring_en_b in_ring_en vdd 0 sg13g2_inv_1
 xbuf_ring_en ring_en ring_en_b vdd 0 sg13g2_inv_1
 
 * Feed, its bias and the ring
-xbias iref 0 pfeed pcasf feed_bias
+xbias 0 iref nbias pfeed pcasf pb_bias
 xfeed vdd 0 pfeed pcasf en f4 f3 f2 f1 f0 fb4 fb3 fb2 fb1 fb0 ifeed pb_feed
 vifeed ifeed ring 0
 xring ring 0 ring_en a1 b1 vdd ring_load

@@ -52,7 +52,8 @@ characterisation in doc/ring_frequency.csv.
 
 ## Results
 
-All figures come from `signoff run signoff/pbias.toml` on the schematic (estimated wire loads, no layout
+All figures come from `signoff run signoff/pbias.toml` on the schematic, except the feed rows, which come from
+`signoff sim signoff/pbias.toml feed` after the feed bench moved from a stand-in to pb_bias itself (estimated wire loads, no layout
 yet). The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, wcs passives) and ff_hot (ff, 1.32 V,
 125 C, bcs passives). A row given at -40 and 125 C or at 1.08 and 1.32 V ran at each of those at every corner
 named.
@@ -68,8 +69,8 @@ named.
 | Ring frequency and differential swing | | 375.5 MHz, 1.36 V | 383.6 MHz, 1.56 V | 386.8 MHz, 1.10 V | top |
 | Op-amp DC gain, -40 and 125 C | at least 60 dB | 78.7, 75.3 | 76.5, 73.3 | 80.1, 76.1 | loop |
 | Loop phase margin, -40 and 125 C | at least 55 deg | 79.1, 77.9 | 81.8, 80.7 | 75.8, 74.7 | loop |
-| Feed change from 1.08 to 1.32 V, worst code | at most 3% | 0.78 | 1.10 | 0.62 | feed |
-| Feed at words 0 and 31, worst | 50 to 150 uA | 52.0, 150.5 | 51.5, 149.1 | 52.3, 152.5 | feed |
+| Feed change from 1.08 to 1.32 V, worst code | at most 3% | 0.62 | 0.80 | 0.53 | feed |
+| Feed at words 0 and 31, worst | 50 to 150 uA | 52.0, 150.4 | 51.6, 149.1 | 52.3, 152.4 | feed |
 | Comparator wrong decisions, 0.5 LSB from a threshold | 0 | 0 | 0 | 0 | cmp |
 | Code gap to a typical die, worst of 6 points | at least 1 LSB | | 2 | 4 | comp |
 | Frequency error against a typical die, worst of 6 | at most 12% (8% stretch) | | 1.89 | 3.70 | comp |
