@@ -37,9 +37,3 @@ def mean(time, signal, start, stop):
     values = np.interp(points, time, signal)
     return np.trapezoid(values, points) / (stop - start)
 
-
-def settled(time, signal, final, tolerance, start, stop):
-    """The last time in [start, stop] at which the signal lies outside final +- tolerance (start if never)."""
-    window = (time >= start) & (time <= stop)
-    outside = np.nonzero(window & (np.abs(signal - final) > tolerance))[0]
-    return time[outside[-1]] if len(outside) else start
