@@ -1,5 +1,6 @@
 Feed current at codes 0, 16 and 31 with the supply stepped from 1.08 to 1.32 V
 .include ring_load.spice
+.include iref_source.spice
 
 * Supply, one plateau of 1 us each at 1.08, 1.2, 1.32 V and the corner's vdd, for each code
 vsupply supply 0 pwl(0 0 100n 1.08
@@ -7,7 +8,10 @@ vsupply supply 0 pwl(0 0 100n 1.08
 + 4.5u {vdd} 4.51u 1.08 5.5u 1.08 5.51u 1.2 6.5u 1.2 6.51u 1.32 7.5u 1.32 7.51u {vdd}
 + 8.5u {vdd} 8.51u 1.08 9.5u 1.08 9.51u 1.2 10.5u 1.2 10.51u 1.32 11.5u 1.32 11.51u {vdd})
 rsupply supply vdd 1
-iref 0 iref 100u
+* 100 uA reference from its own supply through a PMOS mirror
+vref_supply vref_supply 0 {vdd}
+iset iset 0 100u
+xiref vref_supply iset iref iref_mirror
 
 * Feed word 0 until 4.5 us, 16 until 8.5 us, then 31
 vcode4 code4 0 pwl(0 0 4.5u 0 4.502u 1.32)

@@ -1,6 +1,10 @@
 Regulated-drain loop gain and op-amp gain, closed-loop AC at VREF_D and at VREF_G
+.include iref_source.spice
 vdd vdd 0 {vdd}
-iref 0 iref 100u
+* 100 uA reference from its own supply through a PMOS mirror
+vref_supply vref_supply 0 {vdd}
+iset iset 0 100u
+xiref vref_supply iset iref iref_mirror
 vg g0 0 dc 0.6 ac 0
 rg g0 vref_g 1k
 vd d0 0 dc 0.3 ac 1

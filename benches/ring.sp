@@ -1,10 +1,14 @@
 Ring at feed word 16, released half a clock cycle after DONE
 .include ring_load.spice
+.include iref_source.spice
 
 * Supply and reference
 vsupply supply 0 pwl(0 0 100n {vdd})
 rsupply supply vdd 1
-iref 0 iref 100u
+* 100 uA reference from its own supply through a PMOS mirror
+vref_supply vref_supply 0 {vdd}
+iset iset 0 100u
+xiref vref_supply iset iref iref_mirror
 
 * Feed word 16, DONE at 500 ns and RING_EN on the falling clock edge 50 ns later
 vcode4 code4 0 {vdd}

@@ -1,20 +1,24 @@
-Ring run at a held feed word, detector off
-.include ../spice/pb_top.spice
+Ring run at a held feed word, with the feed path of pb_top and the detector left out
+.include ../spice/pb_bias.spice
+.include ../spice/pb_feed.spice
 .include ring_load.spice
+.include iref_source.spice
 .param word4=1 word3=0 word2=0 word1=0 word0=0
+
+* The detector is powered down while the ring runs, so only pb_bias, pb_feed and the buffers of pb_top
+* between them and the logic are simulated. That keeps the run at about a fifth of the devices.
 
 * supplies and bench references
 vdd_src vdd_in 0 {vdd}
 rdd vdd_in vdd 0.5
-iref 0 iref 100u
-vrg vrg_src 0 0.6
-rrg vrg_src vref_g 1k
-vrd vrd_src 0 0.3
-rrd vrd_src vref_d 1k
+* supply decoupling beside the block, as on the die
+cdd vdd 0 100p
+* 100 uA reference from its own supply through a PMOS mirror
+vref_supply vref_supply 0 {vdd}
+iset iset 0 100u
+xiref vref_supply iset iref iref_mirror
 
 * held logic levels through a driver's resistance
-vlow low_src 0 0
-rlow low_src low 300
 vf4 f4_src 0 {vdd*word4}
 rf4 f4_src feed4 300
 vf3 f3_src 0 {vdd*word3}
@@ -29,10 +33,28 @@ vdone done_src 0 pwl(0 0 20n 0 20.1n {vdd})
 rdone done_src done 300
 vre ring_en_src 0 pwl(0 0 70n 0 70.1n {vdd})
 rre ring_en_src ring_en 300
-vclk clk_src 0 0
-rclk clk_src clk 100
 
-xtop vdd 0 vref_g vref_d iref clk low low low low low low feed4 feed3 feed2 feed1 feed0 done cmp ifeed pb_top
+* buffers of pb_top
+xid1 doneb done vdd 0 sg13g2_inv_1
+xid2 fen doneb vdd 0 sg13g2_inv_1
+xf4 f4 feed4 vdd 0 sg13g2_buf_1
+xf3 f3 feed3 vdd 0 sg13g2_buf_1
+xf2 f2 feed2 vdd 0 sg13g2_buf_1
+xf1 f1 feed1 vdd 0 sg13g2_buf_1
+xf0 f0 feed0 vdd 0 sg13g2_buf_1
+xfb4 fb4 feed4 vdd 0 sg13g2_inv_1
+xfb3 fb3 feed3 vdd 0 sg13g2_inv_1
+xfb2 fb2 feed2 vdd 0 sg13g2_inv_1
+xfb1 fb1 feed1 vdd 0 sg13g2_inv_1
+xfb0 fb0 feed0 vdd 0 sg13g2_inv_1
+
+* feed path and the ring, with the wire loads of pb_top
+xbias 0 iref nbias pfeed pcasf pb_bias
+xfeed vdd 0 pfeed pcasf fen f4 f3 f2 f1 f0 fb4 fb3 fb2 fb1 fb0 ifeed pb_feed
+cw_nbias nbias 0 40f
+cw_iref iref 0 40f
+cw_ifeed ifeed 0 30f
+cw_pfeed pfeed 0 20f
 vring ring_gnd 0 0
 xring ifeed ring_gnd ring_en a1 b1 vdd ring_load
 
@@ -42,6 +64,9 @@ set wr_vecnames
 set wr_singlescale
 save v(a1) v(b1) v(ifeed) i(vring)
 option trtol=1
+* A relative tolerance of 1e-3 halves the run. It moved the frequency by 0.45% at tt, the same way for the
+* corner's die and the typical die that it is compared with.
+option reltol=1e-3
 tran 0.1n 170n
 let vr = v(ifeed)
 let iring = i(vring)

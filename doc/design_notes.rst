@@ -22,8 +22,10 @@ against 0.30 V of saturation voltage. The regulated loop still holds X, but MC s
 Fix: MC widened to 96 um, 0.14 V of margin in the headroom run.
 
 **Copy cascode in triode at ff, 125 C and 1.08 V.** With 8u/0.5u mirror units and the compare node at 0.55 V,
-the copy's cascode had 0.08 V across it. Fix: 16u/0.5u units. With VMID at 0.45 V the copy side is still
-0.08 V short of saturation at that crossing, which is listed as open.
+the copy's cascode had 0.08 V across it. Fix: 16u/0.5u units. The headroom bench then still reported the copy 0.08 V short of
+saturation, but it had no DAC, so the whole copy current flowed through R_L and held ICOPY at 0.76 V. The bench
+now measures the copy's compliance (a 1% drop) against VMID plus one LSB, the highest compare-node voltage at a
+decision that sets the code, and finds 0.27 V of margin at that crossing.
 
 Bias and DAC
 ------------
@@ -36,8 +38,19 @@ and the port was removed.
 and a cascoded sink under a plain diode had a ratio error of up to 9% from the unequal drain voltages. Fix: the
 reference diode is cascoded as well, so every mirror output sees the same drain voltage as the diode.
 
+**IREF pin too high for a real reference.** With the 100 uA reference delivered by a PMOS mirror instead of an
+ideal source, the mirror lost 7.5% of its current at ss, 125 C and 1.08 V, because XRC put the IREF pin at
+0.84 V and left the mirror 0.24 V. Fix: XRC shortened from 420 to 340 um, so the pin sits 0.3 V below the supply
+and the reference delivers 96.3 uA there and 98.4 to 100.5 uA elsewhere.
+
 Feed and ring
 -------------
+
+**Feed word 31 above 150 uA at 125 C.** The feed reached 153.7 uA at ff and 125 C. The cause was not the PMOS
+legs but the feed sink of pb_bias. With 0.24 V across XRC the cascoded reference diode leaves saturation at ff
+and 125 C, MID falls 35 mV below FMID, and XMF carries 3.4% more than IREF/8. Fix: feed units of 2.90 uA and a
+base of exactly 18 units, so the feed spans 50.6 to 148.1 uA over the corners at -40 and 125 C, and a refitted
+table from 142 to 102 uA.
 
 **Feed overshoot when a leg switched.** Switching the cascode gates pushed about 0.1 pC into PCASF, and IFEED
 overshot by 5 to 16% for 200 to 300 ns. Fix: the leg switches sit at the cascode drains.
@@ -62,6 +75,21 @@ test saw unknown outputs. Fix: the benches start power-good as unknown and drop 
 **Synchroniser band in d_cosim.** A gap between the bridge's low and high thresholds passes the clock through an
 unknown value, which Verilog counts as a second rising edge. Fix: both thresholds at VDD/2.
 
+Simulation
+----------
+
+**Runs at ss and -40 C four times slower.** Over its first 1.6 us the top run took 2.8 times as long at ss_cold
+as at tt with the same number of iterations, and the matrix factorisation took 275 s against 16 s. Sparse's
+pivot search at cold, where the idle cells' conductances are tiny, filled the matrix in. Neither ss at 27 C nor
+tt at -40 C was slow. Fix: the KLU solver for every bench. Over the first 0.8 us at ss_cold it factors in
+1.3 s where Sparse took 70 s.
+
+**Mismatch sample crashed on a clock edge.** Seed 70025 stopped with 'timestep too small' at 2.15 us, a rising
+clock edge in the settle count, with the rsil model of XRC warning that its terminal voltage exceeded vmax.
+The ideal IREF source has no compliance limit, so a failing Newton step could drive the IREF node anywhere.
+KLU or a tolerance of 1e-3 alone still failed at the same instant, while the PMOS mirror source alone, whose
+output cannot rise above its supply, ran through. Fix: the real reference source in every bench.
+
 Measurement
 -----------
 
@@ -74,3 +102,12 @@ half a cycle after EN_DET.
 
 **comp found no kit cells.** A command bench receives only the project's cells, and pb_top's buffers are kit
 cells. Fix: the command includes the kit's standard-cell netlist itself.
+
+**Start-up margin blind to the bias legs.** The margin waited on VCASP, VMID and the compare node only, so a
+comparator bias left in its zero-current state would have shown only as wrong decisions. Fix: the op-amp's PB
+and the comparator's NB are waited on too, and a node still within 50 mV of the rail it rests on while off counts
+as never started, which gives a margin of -1.
+
+**Loop margin above 180 degrees passed.** With the Miller capacitor on the mirror node the loop's phase rises
+from its DC value, and the bench printed 317.6 degrees. Fix: the margin is folded into -180 to 180 degrees, which
+turns that figure into -42.4 degrees.

@@ -18,10 +18,10 @@ module pb_sar (
 
   `include "pb_feed_table.svh"
 
-  // Count seen at the edges of cycles 23, 27 and 28
-  localparam logic [4:0] FirstRead = 5'd20;
-  localparam logic [4:0] LastRead = 5'd24;
-  localparam logic [4:0] Finish = 5'd25;
+  // Count seen at the edges of cycles 15, 19 and 20, after 12 cycles of settling
+  localparam logic [4:0] FirstRead = 5'd12;
+  localparam logic [4:0] LastRead = 5'd16;
+  localparam logic [4:0] Finish = 5'd17;
 
   logic [1:0] pg_sync;
   logic [4:0] count;

@@ -24,9 +24,9 @@ Vpg pg 0 pwl(0 0 230n 0 231n {vdd})
 Rpg_cells pg pg_cells 1k
 Rpg_cosim pg pg_cosim 1k
 
-* Comparator pattern 1 0 1 1 0 for the reads at cycles 23 to 27, so the code is 10110
-Vcmp cmp 0 pwl(0 0 2510n 0 2511n {vdd} 2610n {vdd} 2611n 0 2710n 0 2711n {vdd}
-+ 2910n {vdd} 2911n 0)
+* Comparator pattern 1 0 1 1 0 for the reads at cycles 15 to 19, so the code is 10110
+Vcmp cmp 0 pwl(0 0 1710n 0 1711n {vdd} 1810n {vdd} 1811n 0 1910n 0 1911n {vdd}
++ 2110n {vdd} 2111n 0)
 Rcmp_cells cmp cmp_cells 1k
 Rcmp_cosim cmp cmp_cosim 1k
 
@@ -76,11 +76,11 @@ save pg en_det_cells done_cells ring_en_cells dac4_cells dac3_cells
 + en_det_cosim done_cosim ring_en_cosim dac4_cosim dac3_cosim
 + feed4_cosim feed3_cosim feed2_cosim feed1_cosim feed0_cosim
 + code4_cosim code3_cosim code2_cosim code1_cosim code0_cosim vdd#branch
-tran 2n 3.5u
+tran 2n 2.7u
 
 meas tran t_pg when v(pg)=0.6 rise=1
-meas tran idd_cal avg vdd#branch from=1.0u to=2.0u
-meas tran idd_run avg vdd#branch from=3.3u to=3.5u
+meas tran idd_cal avg vdd#branch from=0.5u to=2.2u
+meas tran idd_run avg vdd#branch from=2.5u to=2.7u
 let logic_idd_cal_ua = -idd_cal * 1e6
 let logic_idd_run_ua = -idd_run * 1e6
 print logic_idd_cal_ua logic_idd_run_ua
@@ -96,8 +96,8 @@ foreach dut cells cosim
   meas tran dac3_settle find v(dac3_$dut) at=1.5u
   let code = 16*(v(code4_$dut) gt 0.6) + 8*(v(code3_$dut) gt 0.6) + 4*(v(code2_$dut) gt 0.6) + 2*(v(code1_$dut) gt 0.6) + (v(code0_$dut) gt 0.6)
   let feed = 16*(v(feed4_$dut) gt 0.6) + 8*(v(feed3_$dut) gt 0.6) + 4*(v(feed2_$dut) gt 0.6) + 2*(v(feed1_$dut) gt 0.6) + (v(feed0_$dut) gt 0.6)
-  meas tran code_word find code at=3.4u
-  meas tran feed_word find feed at=3.4u
+  meas tran code_word find code at=2.6u
+  meas tran feed_word find feed at=2.6u
   let en_rise_cycle_$dut = (t_en_rise - 250n) / cycle_time
   let en_fall_cycle_$dut = (t_en_fall - 250n) / cycle_time
   let done_cycle_$dut = (t_done - 250n) / cycle_time

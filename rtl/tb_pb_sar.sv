@@ -8,7 +8,9 @@ module tb_pb_sar;
   localparam real Period = 100.0;
   localparam real Sample = 10.0;
   localparam real ComparatorDelay = 5.0;
-  localparam int DoneCycle = 28;
+  localparam int FirstTrial = 14;
+  localparam int CodeCycle = FirstTrial + 5;
+  localparam int DoneCycle = CodeCycle + 1;
   localparam int MaxCycles = 40;
   localparam int HoldCycles = 20;
 
@@ -70,9 +72,9 @@ module tb_pb_sar;
     int decided_bits;
     int high_mask;
     if (cycle < 2) return 5'd0;
-    if (cycle <= 22) return 5'b10000;
-    if (cycle >= 27) return target_code[4:0];
-    decided_bits = cycle - 22;
+    if (cycle <= FirstTrial) return 5'b10000;
+    if (cycle >= CodeCycle) return target_code[4:0];
+    decided_bits = cycle - FirstTrial;
     high_mask = 32 - (1 << (5 - decided_bits));
     return 5'((target_code & high_mask) | (1 << (4 - decided_bits)));
   endfunction
@@ -97,7 +99,7 @@ module tb_pb_sar;
       #(Sample);
       expect_true(en_det === (cycle >= 2 && cycle < DoneCycle), $sformatf("en_det at cycle %0d", cycle));
       expect_true(dac === trial_word(target_code, cycle), $sformatf("dac %b at cycle %0d", dac, cycle));
-      expect_true(code === (cycle >= 27 ? 5'(target_code) : 5'd0), $sformatf("code %0d at cycle %0d", code, cycle));
+      expect_true(code === (cycle >= CodeCycle ? 5'(target_code) : 5'd0), $sformatf("code %0d at cycle %0d", code, cycle));
       expect_true(feed === (cycle >= DoneCycle ? expected_feed : 5'd0), $sformatf("feed %0d at cycle %0d", feed, cycle));
       expect_true(done === (cycle >= DoneCycle), $sformatf("done at cycle %0d", cycle));
       expect_true(ring_en === (cycle > DoneCycle), $sformatf("ring_en at cycle %0d", cycle));
@@ -114,6 +116,9 @@ module tb_pb_sar;
       #(Sample);
       expect_true(ring_en === (cycle >= DoneCycle), $sformatf("ring_en at cycle %0d.5", cycle));
     end
+
+    // A drop cycle past the end would leave the restart untested.
+    expect_true(drop_cycle < 0, $sformatf("power-good drop at cycle %0d never reached", drop_cycle));
 
     // Timing
     expect_true(done_time > pg_time, "done never rose");
@@ -139,7 +144,7 @@ module tb_pb_sar;
     expect_reset("after power-good fell with the clock gated");
   endtask
 
-  int drop_cycles[7] = '{0, 1, 5, 22, 24, 27, 28};
+  int drop_cycles[7] = '{0, 1, 5, FirstTrial, FirstTrial + 2, CodeCycle, DoneCycle};
 
   initial begin
     #1 pg = 1'b0;

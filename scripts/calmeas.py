@@ -13,7 +13,12 @@ BITS = 5
 TRIALS = 5
 LSB_V = 15.5e-3  # one DAC unit through R_L at tt, from the static DAC sweep
 SETTLE_V = 0.25 * LSB_V
-SELF_BIASED = {"vcasp": 0.010, "vmid": SETTLE_V}
+# Self-biased nodes: how far from its final value each may sit at a decision, and the rail it rests on
+# while off (1 for VDD). A node still within STARTED_V of that rail at the first trial has not started.
+# A bias left in its zero-current state stays within a few millivolts of the rail, while a started one
+# is further off, the comparator's NB least, at 0.11 V above VSS at ff and 125 C.
+SELF_BIASED = {"vcasp": (0.010, 1), "vmid": (SETTLE_V, 0), "opamp_bias": (0.010, 1), "cmp_bias": (0.010, 0)}
+STARTED_V = 0.05
 NEAR_LSB = 4
 
 
@@ -65,14 +70,20 @@ def unquantised(w, vdd, times, code):
 
 def start_margin(w, found, vdd):
     """Cycles between the first decision instant from which every self-biased node stays settled and the first
-    trial. Nodes are sampled just before each falling clock edge, where the comparator decides, so the comparator's
-    own kicks between decisions do not count."""
+    trial, or -1 where a node never started. Nodes are sampled just before each falling clock edge, where the
+    comparator decides, so the comparator's own kicks between decisions do not count."""
     time = w["time"]
     falling = waves.crossings(time, w["clk"], vdd / 2, rising=False)
     edges = falling[(falling > found["en_det"]) & (falling <= found["trials"][0] + 1e-12)]
     if len(edges) < 2:
         raise ValueError("no decision instants between EN_DET and the first trial")
-    signals = {"difference": (w["cmp_p"] - w["vmid"], SETTLE_V)} | {name: (w[name], tolerance) for name, tolerance in SELF_BIASED.items()}
+    signals = {"difference": (w["cmp_p"] - w["vmid"], SETTLE_V)} | {name: (w[name], tolerance) for name, (tolerance, _) in SELF_BIASED.items()}
+
+    # A bias that never left its off state looks settled, so it counts as settling after the first trial.
+    for name, (_, rail) in SELF_BIASED.items():
+        if abs(np.interp(edges[-1] - 2e-9, time, w[name]) - rail * vdd) < STARTED_V:
+            return -1.0
+
     first = 0
     for signal, tolerance in signals.values():
         samples = np.interp(edges - 2e-9, time, signal)
@@ -97,7 +108,7 @@ def calibration(w, vdd):
     }, found
 
 
-WANTED = ["pg", "clk", "en_det", "done", "cmp_p", "vmid", "vcasp"] + [f"{prefix}{bit}" for prefix in ("dac", "code", "feed") for bit in range(BITS)]
+WANTED = ["pg", "clk", "en_det", "done", "cmp_p", "vmid", "vcasp", "opamp_bias", "cmp_bias"] + [f"{prefix}{bit}" for prefix in ("dac", "code", "feed") for bit in range(BITS)]
 
 
 def main():

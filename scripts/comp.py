@@ -4,7 +4,8 @@
 Each die is calibrated on transistors with pb_sar on Icarus, then its ring runs at the feed word of its own
 code. The corner's die runs once more at the typical die's feed word, which is the uncompensated case.
 With --drift the corner's die calibrates at the other end of the temperature range and keeps its code
-while it runs at the corner's temperature, as a die that warms or cools after start-up does.
+while it runs at the corner's temperature, as a die that warms or cools after start-up does, and the
+uncompensated run is left out.
 """
 
 import argparse
@@ -121,11 +122,11 @@ def main():
     table = feed_table.check_table(feed_table.FEED_WORDS)
     compensated = ring("ring_die", header, netlist, folder, table[die["code"]])
     target = ring("ring_typical", typical, netlist, folder, table[reference["code"]])
-    uncompensated = ring("ring_uncompensated", header, netlist, folder, table[reference["code"]])
+    # The drift rows judge the compensated error only, so the uncompensated ring is not run there.
+    uncompensated = None if arguments.drift else ring("ring_uncompensated", header, netlist, folder, table[reference["code"]])
 
     gap = reference["code"] - die["code"] if process == "ss" else die["code"] - reference["code"]
     error = abs(compensated["frequency"] / target["frequency"] - 1) * 100
-    spread = abs(uncompensated["frequency"] / target["frequency"] - 1) * 100
     print(f"calibration_temp = {start:g}")
     print(f"code_die = {die['code']}")
     print(f"code_typical = {reference['code']}")
@@ -136,10 +137,12 @@ def main():
     print(f"feed_typical_ua = {target['feed'] * 1e6:.2f}")
     print(f"ring_die_mhz = {compensated['frequency'] / 1e6:.2f}")
     print(f"ring_typical_mhz = {target['frequency'] / 1e6:.2f}")
-    print(f"ring_uncompensated_mhz = {uncompensated['frequency'] / 1e6:.2f}")
     print(f"ring_die_swing_mv = {compensated['swing'] * 1e3:.1f}")
     print(f"freq_error_pct = {error:.2f}")
-    print(f"uncomp_error_pct = {spread:.2f}")
+    if uncompensated:
+        spread = abs(uncompensated["frequency"] / target["frequency"] - 1) * 100
+        print(f"ring_uncompensated_mhz = {uncompensated['frequency'] / 1e6:.2f}")
+        print(f"uncomp_error_pct = {spread:.2f}")
 
 
 if __name__ == "__main__":

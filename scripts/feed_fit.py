@@ -15,7 +15,7 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
-BASE_UA, UNIT_UA, WORDS = 52.0, 3.1, 32
+BASE_UA, UNIT_UA, WORDS = 52.3, 2.9, 32
 # Sense current of one code step, from the top bench at tt (code 7.235 unquantised at 177.4 uA)
 SENSE_PER_CODE_UA = 177.4 / 7.235
 CENTRE = 7.7

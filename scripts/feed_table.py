@@ -9,17 +9,17 @@ import numpy as np
 
 # Feed word for each process code 0 to 31, as printed by scripts/feed_fit.py from the ring's frequency and
 # the sense current (schematic runs recorded in doc/ring_frequency.csv and doc/sense_current.csv). The ring is
-# current-fed and moves only about 7% with process at a fixed current, so the table spans 148 to 105 uA.
+# current-fed and moves only about 7% with process at a fixed current, so the table spans 142 to 102 uA.
 FEED_WORDS = [
     31, 31, 30, 28, 27, 26, 25, 24,
-    23, 23, 22, 22, 21, 21, 21, 20,
-    20, 20, 19, 19, 19, 19, 19, 18,
-    18, 18, 18, 18, 18, 17, 17, 17,
+    23, 23, 22, 22, 21, 21, 20, 20,
+    20, 19, 19, 19, 19, 18, 18, 18,
+    18, 18, 17, 17, 17, 17, 17, 17,
 ]
 
 # pb_feed base leg and unit leg
-BASE_UA = 52.0
-UNIT_UA = 3.1
+BASE_UA = 52.3
+UNIT_UA = 2.9
 
 DEFAULT_OUTPUT = Path(__file__).resolve().parent.parent / "rtl" / "pb_feed_table.svh"
 

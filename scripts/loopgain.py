@@ -35,7 +35,11 @@ def solve(drain_run, gate_run, reference=1.0):
 
 
 def margins(frequency, gain):
-    """(unity-gain frequency, phase margin in degrees), the phase unwrapped from its DC value."""
+    """(unity-gain frequency, phase margin in degrees), the phase unwrapped from its DC value.
+
+    The margin is folded into -180 to 180 degrees. A loop whose phase leads its DC value at the crossing
+    (a right-half-plane pole, as from a Miller capacitor on the wrong node) then reads as a negative margin
+    instead of one above 180 degrees."""
     magnitude = np.abs(gain)
     below = np.nonzero(magnitude < 1)[0]
     if magnitude[0] <= 1 or not len(below):
@@ -46,7 +50,8 @@ def margins(frequency, gain):
     share = y0 / (y0 - y1)
     x0, x1 = np.log10(frequency[k - 1]), np.log10(frequency[k])
     crossing = 10 ** (x0 + share * (x1 - x0))
-    return crossing, 180 + np.degrees(phase[k - 1] + share * (phase[k] - phase[k - 1]))
+    margin = 180 + np.degrees(phase[k - 1] + share * (phase[k] - phase[k - 1]))
+    return crossing, (margin + 180) % 360 - 180
 
 
 def main():

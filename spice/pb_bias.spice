@@ -1,9 +1,9 @@
 * Bias generator from the 100 uA reference
 .subckt pb_bias VSS IREF NBIAS PFEED PCASF
 
-* Cascoded reference diode. The IREF pin sits 0.3 V above NBIAS and doubles as VCASN, the gate of every
+* Cascoded reference diode. The IREF pin sits about 0.25 V above NBIAS and doubles as VCASN, the gate of every
 * NMOS cascode, so it drives gates only.
-XRC IREF NBIAS VSS rsil w=1u l=420u b=0 $ about 3 kohm, 0.3 V at 100 uA
+XRC IREF NBIAS VSS rsil w=1u l=340u b=0 $ about 2.4 kohm, keeps the IREF pin 0.25 V below VDD at ss, 125 C and 1.08 V
 XMREFC NBIAS IREF MID VSS sg13_lv_nmos w=32u l=2u ng=16 as=6.68p ad=6.08p ps=42.7u pd=38.1u $ as the diode, holds MID near 0.3 V
 XMREF MID NBIAS VSS VSS sg13_lv_nmos w=32u l=2u ng=16 as=6.68p ad=6.08p ps=42.7u pd=38.1u $ 64 DAC units of 0.5u/2u
 

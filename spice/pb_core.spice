@@ -57,11 +57,4 @@ XMR3 VCASP VCASP VDD VDD sg13_lv_pmos w=3u l=0.5u ng=1 as=1.02p ad=1.02p ps=6.68
 XMU1 D EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMU2 VCASP EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* wire loads
-Cw1 X VSS 15f
-Cw2 D VSS 20f
-Cw3 GC VSS 10f
-Cw4 VCASP VSS 10f
-Cw5 S1 VSS 10f
-Cw6 ICOPY VSS 5f
 .ends pb_core

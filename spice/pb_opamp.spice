@@ -16,8 +16,8 @@ XMB7 VCN ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u
 XMT TAIL PB VDD VDD sg13_lv_pmos w=4u l=2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ one unit, sets the unity gain near 3 MHz
 XM1 N1 INP TAIL VDD sg13_lv_pmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u $ weak inversion, long for low gds
 XM2 N2 INN TAIL VDD sg13_lv_pmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
-XM3 N2 N2 VSS VSS sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ long mirror load, NMOS Early voltage is low
-XM4 N1 N2 VSS VSS sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM3 N2 N2 VSS VSS sg13_lv_nmos w=2u l=4u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u $ long mirror load, NMOS Early voltage is low, two fingers for the ABBA row
+XM4 N1 N2 VSS VSS sg13_lv_nmos w=2u l=4u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
 
 * output stage, 12.5 uA, NMOS side cascoded
 XM5 N5 N1 VSS VSS sg13_lv_nmos w=16u l=4u ng=8 as=3.64p ad=3.04p ps=23.6u pd=19u $ eight times XM4 density match, no systematic offset
@@ -29,12 +29,4 @@ XM7 OUT ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u 
 XCC CC N1 cap_cmim w=30u l=30u $ about 1.4 pF
 XRZ OUT CC VSS rsil w=0.5u l=500u b=0 $ about 7 kohm, near 1/gm of XM5 to push the zero out
 
-* wire loads
-Cw1 N1 VSS 5f
-Cw2 N2 VSS 3f
-Cw3 PB VSS 5f
-Cw4 TAIL VSS 3f
-Cw5 OUT VSS 5f
-Cw6 VCN VSS 3f
-Cw7 N5 VSS 3f
 .ends pb_opamp

@@ -19,8 +19,8 @@ def test_full_case_with_currents():
     text = feed_table.render(feed_table.check_table(list(range(31, -1, -1))))
     rows = [line for line in text.splitlines() if ": feed_word = " in line]
     assert len(rows) == 32
-    assert rows[0].strip() == "5'd0: feed_word = 5'd31;  // 148.1 uA"
-    assert rows[31].strip() == "5'd31: feed_word = 5'd0;  // 52.0 uA"
+    assert rows[0].strip() == "5'd0: feed_word = 5'd31;  // 142.2 uA"
+    assert rows[31].strip() == "5'd31: feed_word = 5'd0;  // 52.3 uA"
 
 
 @pytest.mark.parametrize("words", [

@@ -41,6 +41,18 @@ def test_margin_falls_with_a_lower_second_pole():
     assert high > low + 20
 
 
+def test_phase_lead_reads_as_negative_margin():
+    # A right-half-plane pole at 1 kHz: the phase climbs from DC and the margin must not read above 180.
+    frequency = np.logspace(0, 9, 901)
+    s = 1j * frequency
+    unstable = 1e4 / ((1 - s / 1e3) * (1 + s / 1e9))
+    stable = 1e4 / ((1 + s / 1e3) * (1 + s / 1e9))
+    lead = loopgain.margins(frequency, unstable)[1]
+    lag = loopgain.margins(frequency, stable)[1]
+    assert lead == pytest.approx(-90, abs=1)
+    assert lag == pytest.approx(90, abs=1)
+
+
 def test_gain_that_never_crosses_unity_fails():
     frequency = np.logspace(0, 3, 31)
     with pytest.raises(ValueError):

@@ -1,0 +1,97 @@
+#!/usr/bin/env python3
+"""CPU seconds of every bench of the sign-off at every corner it runs at, one `signoff sim` each."""
+
+import argparse
+import csv
+import os
+import subprocess
+import sys
+import time
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def load(path):
+    """A configuration with its included files merged, as lists of corners, benches and rows."""
+    config = tomllib.loads(Path(path).read_text())
+    merged = {"corner": [], "bench": [], "spec": []}
+    for name in ([config["include"]] if isinstance(config.get("include"), str) else config.get("include", [])):
+        for key, value in load(ROOT / name).items():
+            merged[key] += value
+    for key in merged:
+        merged[key] += config.get(key, [])
+    return merged
+
+
+def runs(path):
+    """(bench, corner) pairs that a sign-off of the configuration simulates, corner None for a bench with none."""
+    config = load(path)
+    corners = [corner["name"] for corner in config["corner"]]
+    typical = [corner["name"] for corner in config["corner"] if corner.get("process") == "tt"]
+    if not corners:
+        raise ValueError(f"{path} has no corner")
+    pairs = []
+    for bench in config["bench"]:
+        name = bench["name"]
+        if "no_corners" in bench:
+            pairs.append((name, None))
+            continue
+        # A bench that only prints runs at every corner, and a row of mismatch samples at the typical ones.
+        rows = [row for row in config["spec"] if row["figure"].split(".")[0] == name]
+        wanted = {corner for row in rows for corner in row.get("corners", typical if "samples" in row else corners)}
+        wanted = wanted if rows else set(corners)
+        pairs += [(name, corner) for corner in corners if corner in wanted]
+    return pairs
+
+
+def measure(command, log):
+    """User and system CPU seconds of a command and every process it waited for, its wall time and exit status."""
+    start = time.monotonic()
+    with open(log, "w") as handle:
+        process = subprocess.Popen(command, cwd=ROOT, stdout=handle, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+    return usage.ru_utime + usage.ru_stime, time.monotonic() - start, os.waitstatus_to_exitcode(status)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("configs", nargs="+", help="sign-off configurations")
+    parser.add_argument("--out", default="doc/bench_cpu.csv")
+    parser.add_argument("--jobs", type=int, default=4, help="runs at once, one core each")
+    arguments = parser.parse_args()
+
+    work = ROOT / "build" / "bench_cpu"
+    work.mkdir(parents=True, exist_ok=True)
+    jobs = [(config, bench, corner) for config in arguments.configs for bench, corner in runs(config)]
+
+    def one(job):
+        config, bench, corner = job
+        folder = work / f"{Path(config).stem}.{bench}.{corner or 'once'}"
+        command = ["signoff", "sim", config, bench, "-j", "1", "--out", str(folder)]
+        if corner:
+            command += ["--corner", corner]
+        return job + measure(command, folder.with_suffix(".log"))
+
+    with ThreadPoolExecutor(arguments.jobs) as pool:
+        results = list(pool.map(one, jobs))
+
+    with open(ROOT / arguments.out, "w", newline="") as handle:
+        handle.write(f"# Made by `make bench-cpu` (scripts/bench_cpu.py {' '.join(arguments.configs)}), "
+                     f"one `signoff sim -j 1` a line; exit is that command's status\n")
+        writer = csv.writer(handle)
+        writer.writerow(["config", "bench", "corner", "cpu_s", "wall_s", "exit"])
+        for config, bench, corner, cpu, wall, code in results:
+            writer.writerow([Path(config).stem, bench, corner or "none", f"{cpu:.1f}", f"{wall:.1f}", code])
+    total = sum(result[3] for result in results)
+    print(f"bench_cpu_total_s = {total:.0f}")
+    failed = [f"{bench} at {corner}" for _, bench, corner, _, _, code in results if code]
+    if failed:
+        print(f"bench_cpu: {len(failed)} runs exited non-zero: {', '.join(failed)}", file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
