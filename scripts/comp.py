@@ -72,6 +72,12 @@ def include(path, folder):
 def simulate(name, header, netlist, text, folder):
     deck = folder / f"{name}.sp"
     deck.write_text(f"* {name}\n{header}\n.include {netlist}\n.include {STDCELLS}\n{text}\n.end\n")
+    run(deck)
+
+
+def run(deck):
+    """Run a deck in its own folder, keep its log beside it and fail on any ngspice error."""
+    folder, name = deck.parent, deck.stem
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=3600)
     log = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(log)

@@ -12,7 +12,6 @@ import argparse
 import os
 import re
 import shutil
-import subprocess
 import sys
 from pathlib import Path
 
@@ -23,7 +22,6 @@ import comp
 import waves
 
 ROOT = Path(__file__).resolve().parent.parent
-FAILURE = re.compile(r"(?im)^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|no such vector")
 SETTLED_S = 2200e-9
 SHARE = 0.95
 CLOCK_S = 100e-9
@@ -98,12 +96,7 @@ def simulate(name, header, netlist, folder):
     (folder / f"{name}.cells.spice").write_text(netlist)
     deck = folder / f"{name}.sp"
     deck.write_text(f"* {name}\n{header}\n.include {name}.cells.spice\n{text}")
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=3600)
-    log = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(log)
-    if result.returncode or FAILURE.search(log):
-        match = FAILURE.search(log)
-        raise RuntimeError(f"ngspice failed on {deck}: {match[0] if match else 'exit ' + str(result.returncode)}")
+    comp.run(deck)
     return waves.read(folder / f"{name}.dat", ["en", "nb"])
 
 

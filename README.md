@@ -20,7 +20,7 @@ sg13_lv MOS, rsil or cap_cmim, and the logic is synthesised into the kit's stand
    CLK 10 MHz ─► pb_sar (SystemVerilog) ◄── PG  ◄─────────────────────────┘◄────────────┘
                           │ FEED[4:0], DONE, RING_EN
                           ▼
-                pb_feed (cascoded PMOS, 52 to 148 uA) ─► IFEED ─► ring load (bench)
+                pb_feed (cascoded PMOS, 52 to 142 uA) ─► IFEED ─► ring load (bench)
 ```
 
 ## Operation
@@ -30,24 +30,33 @@ VREF_D, and the drain current, the device's on-current at VGS 0.6 V and VDS 0.3 
 mirror whose cascode bias VCASP comes from a 1/16 replica of MS. One sixteenth of it enters the compare node
 CMP_P, pb_dac sinks a binary-weighted current of IREF/64 units from the same node, and the difference flows
 through R_L to VMID. pb_cmp decides the sign on the falling clock edge, and pb_sar keeps or clears each trial bit
-on the next rising edge, MSB first. The calibration takes 28 cycles from power-good. At cycle 28 the detector
-is powered down, the feed word is loaded from a 32-entry table of the code and DONE enables pb_feed. RING_EN
-releases the ring's start hold half a cycle later.
+on the next rising edge, MSB first. EN_DET rises two cycles after power-good and the detector gets 12 cycles to
+settle, so the trials fall on cycles 14 to 18 and the calibration takes 20 cycles from power-good. At cycle 20
+the detector is powered down, the feed word is loaded from a 32-entry table of the code and DONE enables
+pb_feed. RING_EN releases the ring's start hold half a cycle later.
 
 The current-fed ring moves only about 7% with process at a fixed current, so the feed table is a weak power law
-of the code (148 uA at code 0 down to 105 uA at code 31), fitted by scripts/feed_fit.py to the recorded ring
+of the code (142 uA at code 0 down to 102 uA at code 31), fitted by scripts/feed_fit.py to the recorded ring
 characterisation in doc/ring_frequency.csv.
+
+pb_core is drawn. layout/pb_core.py places the kit's PCells one at a time, with the op-amp's input pair and
+mirror load in ABBA rows, the 16 mirror units in a diode row over a cascode row with the copy unit at the centre
+and dummies at both ends, MS as 12 fingers between dummies, and wide straps on its source and drain. The
+sign-off simulates its extracted netlist (capacitance only, Magic's fingers merged back into multi-finger
+devices by scripts/merge_fingers.py), and signoff/pb_core.toml runs DRC, LVS and extraction on it.
+
+![pb_core layout](doc/pb_core_layout.png)
 
 | Block | File | Content |
 |---|---|---|
 | pb_top | spice/pb_top.spice | analog top level, kit cells buffering the logic's signals |
-| pb_core | spice/pb_core.spice | MS, MC, pb_opamp, detector mirror, VCASP replica, power-down |
+| pb_core | spice/pb_core.spice, layout/pb_core.py | MS, MC, pb_opamp, detector mirror, VCASP replica, power-down; drawn |
 | pb_opamp | spice/pb_opamp.spice | two-stage Miller op-amp, PMOS input pair, cascoded output stage |
 | pb_bias | spice/pb_bias.spice | cascoded IREF diode, feed reference sinks |
 | pb_dac | spice/pb_dac.spice | 31 unit sinks, cascoded and steered to CMP_P or VDD |
 | pb_load | spice/pb_load.spice | R_L in rsil and the self-biased VMID generator |
 | pb_cmp | spice/pb_cmp.spice | constant-gm bias, rsil-loaded preamplifier, StrongARM, SR latch |
-| pb_feed | spice/pb_feed.spice | 52 uA base leg and five binary legs of 3.1 uA |
+| pb_feed | spice/pb_feed.spice | 52.3 uA base leg of 18 units and five binary legs of 2.90 uA units |
 | pb_sar | rtl/pb_sar.sv | synchroniser, settle counter, search, feed table, clock gate |
 
 ## Results
@@ -89,8 +98,9 @@ and every unmet figure stand in signoff/pending.
 ## Use
 
 The project needs the `signoff` tool (installed on the machine at /usr/local/bin/signoff), ngspice 45, Icarus
-Verilog, Yosys and the IHP SG13G2 kit under PDK_ROOT. Only a last line of SIGNOFF PASS from `signoff run` is
-signed off; SIGNOFF OPEN means that every failure stands in signoff/pending.
+Verilog, Yosys, Magic, Netgen, KLayout with its Python module (found through PYTHON_EXE) and the IHP SG13G2 kit
+under PDK_ROOT. Only a last line of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that every
+failure stands in signoff/pending.
 
 The whole-circuit bench at typical:
 
@@ -100,9 +110,14 @@ The tests:
 
     make test
 
-`make signoff` runs the whole sign-off, `make time-top` times one whole-circuit run, and `make sense-sweep`,
-`make ring-characterise` and `make feed-fit` remake the records in doc/. .ci/run installs what it uses, runs
-`make test` and then `signoff run` on every configuration in signoff/, and prints signoff/pending.
+`make all` synthesises pb_sar, draws pb_core (`make layout`) and extracts it (`make extracted`). `make signoff`
+runs the whole sign-off of signoff/pbias.toml, and `signoff run signoff/pb_core.toml` that of the drawn core.
+`make time-top` times one whole-circuit run and `make bench-cpu` every bench at every corner. `make sense-sweep`,
+`make ring-characterise`, `make feed-fit`, `make crossings`, `make startup-records` and `make layout-png` remake
+the records in doc/. .ci/run installs what it uses, runs `make test` and then `signoff run` on every
+configuration in signoff/, and prints signoff/pending.
 
 Further documents: doc/design_review.rst (review findings and the runs that cover them), doc/design_notes.rst
-(design failures met, with cause and fix), doc/sense_current.rst (the recorded I_S sweep).
+(design failures met, with cause and fix), doc/sense_current.rst (the recorded I_S sweep), doc/crossings.rst
+(the block benches at the crossings of the ranges), doc/startup_records.rst (a restart after a power-good drop
+and the comparator's start on the non-quasi-static model) and doc/bench_cpu.csv (CPU seconds of every bench).
