@@ -49,7 +49,7 @@ startup-records: all
 
 # CPU seconds of every bench at every corner, recorded in doc/bench_cpu.csv
 bench-cpu: all
-	$(PYTHON) scripts/bench_cpu.py signoff/pbias.toml signoff/pb_core.toml --jobs 4
+	$(PYTHON) scripts/bench_cpu.py signoff/pbias.toml signoff/pb_core.toml --jobs 4 --cores 2
 
 # CPU time of one whole-circuit run (calibration and ring) at typical
 time-top: all

@@ -12,6 +12,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+LONG = ("mismatch", "comp", "drift", "top")
 
 
 def load(path):
@@ -60,33 +61,39 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("configs", nargs="+", help="sign-off configurations")
     parser.add_argument("--out", default="doc/bench_cpu.csv")
-    parser.add_argument("--jobs", type=int, default=4, help="runs at once, one core each")
+    parser.add_argument("--jobs", type=int, default=4, help="runs at once")
+    parser.add_argument("--cores", type=int, default=2, help="cores of each run")
     arguments = parser.parse_args()
 
     work = ROOT / "build" / "bench_cpu"
     work.mkdir(parents=True, exist_ok=True)
     jobs = [(config, bench, corner) for config in arguments.configs for bench, corner in runs(config)]
 
+    # The runs of many samples or points start first, so that they do not finish alone at the end.
+    jobs.sort(key=lambda job: job[1] not in LONG)
+
     def one(job):
         config, bench, corner = job
         folder = work / f"{Path(config).stem}.{bench}.{corner or 'once'}"
-        command = ["signoff", "sim", config, bench, "-j", "1", "--out", str(folder)]
+        command = ["signoff", "sim", config, bench, "-j", str(arguments.cores), "--out", str(folder)]
         if corner:
             command += ["--corner", corner]
-        return job + measure(command, folder.with_suffix(".log"))
+        return job + measure(command, folder.parent / f"{folder.name}.log")
 
     with ThreadPoolExecutor(arguments.jobs) as pool:
         results = list(pool.map(one, jobs))
 
     with open(ROOT / arguments.out, "w", newline="") as handle:
         handle.write(f"# Made by `make bench-cpu` (scripts/bench_cpu.py {' '.join(arguments.configs)}), "
-                     f"one `signoff sim -j 1` a line; exit is that command's status\n")
+                     f"one `signoff sim` a line, CPU summed over its simulations\n")
         writer = csv.writer(handle)
-        writer.writerow(["config", "bench", "corner", "cpu_s", "wall_s", "exit"])
-        for config, bench, corner, cpu, wall, code in results:
-            writer.writerow([Path(config).stem, bench, corner or "none", f"{cpu:.1f}", f"{wall:.1f}", code])
+        writer.writerow(["config", "bench", "corner", "cpu_s", "wall_s"])
+        for config, bench, corner, cpu, wall, _ in results:
+            writer.writerow([Path(config).stem, bench, corner or "none", f"{cpu:.1f}", f"{wall:.1f}"])
     total = sum(result[3] for result in results)
     print(f"bench_cpu_total_s = {total:.0f}")
+    # A row limited to some corners is judged at every corner that --corner names, so a run can exit
+    # non-zero on a limit that does not apply there. That is reported, not recorded.
     failed = [f"{bench} at {corner}" for _, bench, corner, _, _, code in results if code]
     if failed:
         print(f"bench_cpu: {len(failed)} runs exited non-zero: {', '.join(failed)}", file=sys.stderr)
