@@ -90,6 +90,17 @@ The ideal IREF source has no compliance limit, so a failing Newton step could dr
 KLU or a tolerance of 1e-3 alone still failed at the same instant, while the PMOS mirror source alone, whose
 output cannot rise above its supply, ran through. Fix: the real reference source in every bench.
 
+**Extracted core a fifth slower than its schematic.** Magic writes every finger as a device of its own, so the
+extracted pb_core held 217 transistors against the schematic's 58, and a calibration took 77 s of CPU against
+63 s. Fix: scripts/merge_fingers.py merges fingers that share their nets and sizes back into multi-finger
+devices and drops shorted dummies, and the sign-off simulates that netlist, which it checks against the
+schematic like Magic's own.
+
+**Planted loop faults no longer caught.** Once the loop ran on the extracted core, a slip patched into the
+schematic alone made the extraction disagree with it, so the loop rows were not measured at all, which is no
+catch. Fix: the planted slip is made in the schematic and the layout's size table alike, and the fault rebuilds
+the layout and its extraction.
+
 Measurement
 -----------
 

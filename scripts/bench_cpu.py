@@ -40,10 +40,9 @@ def runs(path):
         if "no_corners" in bench:
             pairs.append((name, None))
             continue
-        # A bench that only prints runs at every corner, and a row of mismatch samples at the typical ones.
+        # The sign-off leaves out a bench that only prints, and runs a row of mismatch samples at the typical corners.
         rows = [row for row in config["spec"] if row["figure"].split(".")[0] == name]
         wanted = {corner for row in rows for corner in row.get("corners", typical if "samples" in row else corners)}
-        wanted = wanted if rows else set(corners)
         pairs += [(name, corner) for corner in corners if corner in wanted]
     return pairs
 

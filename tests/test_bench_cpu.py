@@ -44,10 +44,10 @@ def test_runs_follow_the_rows(tmp_path):
     assert bench_cpu.runs(path) == [("mismatch", "tt"), ("loop", "tt"), ("logic", None)]
 
 
-def test_bench_without_row_runs_everywhere(tmp_path):
+def test_bench_without_row_is_left_out(tmp_path):
     path = tmp_path / "design.toml"
     path.write_text(CONFIG.replace("loop.", "other."))
-    assert bench_cpu.runs(path) == [("mismatch", "tt"), ("loop", "tt"), ("loop", "slow"), ("logic", None)]
+    assert bench_cpu.runs(path) == [("mismatch", "tt"), ("logic", None)]
 
 
 def test_configuration_without_corner_fails(tmp_path):

@@ -61,39 +61,57 @@ devices by scripts/merge_fingers.py), and signoff/pb_core.toml runs DRC, LVS and
 
 ## Results
 
-All figures come from `signoff run signoff/pbias.toml` on the schematic, except the feed rows, which come from
-`signoff sim signoff/pbias.toml feed` after the feed bench moved from a stand-in to pb_bias itself (estimated wire loads, no layout
-yet). The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, wcs passives) and ff_hot (ff, 1.32 V,
-125 C, bcs passives). A row given at -40 and 125 C or at 1.08 and 1.32 V ran at each of those at every corner
-named.
+All figures come from one `.ci/run` on a clean clone of the commit that added doc/bench_cpu.csv, that is
+`signoff run signoff/pbias.toml` and `signoff run signoff/pb_core.toml`. The corners are tt (1.2 V, 27 C),
+ss_cold (ss, 1.08 V, -40 C, wcs passives) and ff_hot (ff, 1.32 V, 125 C, bcs passives). A row given at -40 and
+125 C or at 1.08 and 1.32 V ran at each of those at every corner named. In the Netlist column, "extracted core"
+means that pb_core is its extracted layout (capacitance only) and every other block its schematic, and
+"schematic" that the bench holds no pb_core.
 
-| Row | Limit | tt | ss_cold | ff_hot | Bench |
-|---|---|---|---|---|---|
-| Feed after calibration | 50 to 150 uA | 126.0 | 143.0 | 117.2 | top |
-| Code (unquantised) | | 7 (7.24) | 2 (2.35) | 15 (15.97) | top |
-| Calibration cycles | at most 40 | 28.3 | 28.3 | 28.3 | top |
-| Start-up margin | at least 1 cycle | 18 | 19 | 17 | top |
-| Supply while calibrating | at most 400 uA at tt | 312.2 | 146.8 | 645.5 | top |
-| Supply after calibration | at most 40 uA at tt | 15.6 | 15.2 | 26.3 | top |
-| Ring frequency and differential swing | | 375.5 MHz, 1.36 V | 383.6 MHz, 1.56 V | 386.8 MHz, 1.10 V | top |
-| Op-amp DC gain, -40 and 125 C | at least 60 dB | 78.7, 75.3 | 76.5, 73.3 | 80.1, 76.1 | loop |
-| Loop phase margin, -40 and 125 C | at least 55 deg | 79.1, 77.9 | 81.8, 80.7 | 75.8, 74.7 | loop |
-| Feed change from 1.08 to 1.32 V, worst code | at most 3% | 0.62 | 0.80 | 0.53 | feed |
-| Feed at words 0 and 31, worst | 50 to 150 uA | 52.0, 150.4 | 51.6, 149.1 | 52.3, 152.4 | feed |
-| Comparator wrong decisions, 0.5 LSB from a threshold | 0 | 0 | 0 | 0 | cmp |
-| Code gap to a typical die, worst of 6 points | at least 1 LSB | | 2 | 4 | comp |
-| Frequency error against a typical die, worst of 6 | at most 12% (8% stretch) | | 1.89 | 3.70 | comp |
-| Uncompensated error, worst of 6 | printed | | 7.06 | 7.57 | comp |
-| Error after calibrating at the other temperature end | at most 12% | | 9.55 | 9.45 | drift |
-| Code mismatch sigma, 30 seeds (unquantised) | below 0.667 LSB | 0.556 (0.390) | | | mismatch |
+| Row | Limit | tt | ss_cold | ff_hot | Bench | Netlist |
+|---|---|---|---|---|---|---|
+| Feed after calibration | 50 to 150 uA | 121.9 | 136.4 | 114.9 | top | extracted core |
+| Code (unquantised) | | 7 (7.22) | 2 (2.39) | 15 (15.68) | top | extracted core |
+| Calibration cycles | at most 40 | 20.3 | 20.3 | 20.3 | top | extracted core |
+| Start-up margin | at least 1 cycle | 10 | 11 | 10 | top | extracted core |
+| Supply while calibrating | at most 400 uA at tt | 312.6 | 147.4 | 644.2 | top | extracted core |
+| Supply after calibration | at most 40 uA at tt | 15.2 | 14.4 | 26.3 | top | extracted core |
+| Ring frequency and differential swing | | 361.2 MHz, 1.35 V | 368.1 MHz, 1.56 V | 371.4 MHz, 1.09 V | top | extracted core |
+| Op-amp DC gain, -40 and 125 C | at least 60 dB | 79.0, 75.5 | 76.8, 73.7 | 80.3, 76.1 | loop | extracted core |
+| Loop phase margin, -40 and 125 C | at least 55 deg | 79.6, 78.4 | 82.2, 81.0 | 76.4, 75.3 | loop | extracted core |
+| Copy compliance above VMID plus one LSB, 1.08 V | at least 0.1 V | | | 0.268 | headroom | extracted core |
+| Feed change from 1.08 to 1.32 V, worst code | at most 3% | 0.63 | 0.73 | 0.66 | feed | schematic |
+| Feed at words 0 and 31, worst of -40 and 125 C | 50 to 150 uA | 52.3, 143.8 | 50.6, 139.2 | 53.4, 148.1 | feed | schematic |
+| Comparator wrong decisions, 0.5 LSB from a threshold | 0 | 0 | 0 | 0 | cmp | schematic |
+| DAC step error, worst | at most 0.5 LSB | 0.001 | 0.003 | 0.002 | dac | schematic |
+| Ring periods after an equal-sides start, words 0 and 31 | at least 2 | 3, 8 | 3, 8 | 4, 9 | ring_start | schematic |
+| Code gap to a typical die, worst of 6 points | at least 1 LSB | | 2 | 4 | comp | extracted core |
+| Frequency error against a typical die, worst of 6 | at most 12% (8% stretch) | | 3.74 | 4.93 | comp | extracted core |
+| Uncompensated error, worst of 6 | printed | | 8.71 | 8.77 | comp | extracted core |
+| Error after calibrating at the other temperature end | at most 12% | | 10.01 | 10.27 | drift | extracted core |
+| Code mismatch sigma, 30 seeds | below 0.667 LSB | 0.450 | | | mismatch | extracted core |
+| Logic bench failures and unknown outputs after reset | 0 | 0, 0 | | | logic | RTL |
+
+The drawn core itself (signoff/pb_core.toml, SIGNOFF PASS) is DRC-clean in the kit's KLayout deck, matches its
+schematic in LVS (59 devices, 8 ports), measures 100.6 by 67.6 um with 369 fF of extracted wiring, and delivers
+a copy current of 11.1 uA at tt, 3.05 uA at ss_cold and 28.2 uA at ff_hot. Our own measurement of the LU.b and
+wide-metal spacing rules finds no violation. The straps on MS's source and drain are estimated at 0.35 and
+0.22 ohm across the fingers (layout/pb_core.py prints them).
 
 The sense current at VGS 0.6 V and VDS 0.3 V spans 48.7 uA (ss, -40 C) to 449.9 uA (ff, 125 C), 9.2 times,
-and is 177.4 uA at tt and 27 C (doc/sense_current.rst, sense bench). One whole-circuit top run at tt, with the
-logic as 1,280 transistors of kit cells, took 651 s of CPU (user time of `signoff sim signoff/pbias.toml top --corner tt`) against a budget of 90 s, so it is listed as
-open. The supply current at ff_hot is given for information only; the limit applies at typical.
+and is 177.4 uA at tt and 27 C (doc/sense_current.rst, sense bench). The mismatch bench gave a code sigma of
+0.434, 0.466 and 0.484 LSB (unquantised 0.335, 0.325 and 0.328) with seeds 11, 23 and 7 beside CI's draw
+(`signoff sim signoff/pbias.toml mismatch --corner tt --seed N`), with every sample simulated. Seed 7 holds the
+sample that stopped the first landed design. The supply current at ff_hot is given for information only, since
+the limit applies at typical.
 
-The model, the OpenROAD flow of pb_sar, the layout of pb_core and the planted faults are not built yet. They
-and every unmet figure stand in signoff/pending.
+The whole `.ci/run` took 867 s of wall time and 6,094 s of CPU (user and system) on 8 cores. The benches of the
+sign-off took 5,915 s of CPU in all, of which comp 2,230 s, mismatch 1,713 s, top 798 s and drift 686 s
+(doc/bench_cpu.csv, `make bench-cpu`). One top run takes 248 s of CPU at tt, 274 s at ss_cold and 276 s at
+ff_hot.
+
+The model, the OpenROAD flow of pb_sar, the datasheet and two of the planted faults are not built yet. They,
+and the weaknesses found at the crossings, stand in signoff/pending.
 
 ## Use
 
