@@ -24,7 +24,7 @@ R5   Supply figures leave out the logic                          Serious   pb_sa
 R6   Symmetric ring never starts in ngspice                      Serious   start hold on A1 and B1, released by RING_EN half a     top and comp benches print the swing beside
                                                                            cycle after DONE                                        the frequency
 R7   Feed at codes 0 and 31 on the range limits                  Serious   52.3 uA base of 18 units and 2.90 uA units               feed bench, row feed_range
-R8   FEED loaded on the edge that decides bit 0                  Minor     FEED, DONE and power-down at cycle 28                   logic bench checks FEED against CODE
+R8   FEED loaded on the edge that decides bit 0                  Minor     FEED, DONE and power-down one edge later (cycle 20)     logic bench checks FEED against CODE
 R9   Supply after calibration inside the power-down transient   Minor     average over the last 50 ns, comparator clock gated     supply_running
                                                                            by EN_DET
 R10  code_mismatch refused if all 30 codes are equal             Minor     unquantised code printed too                            mismatch bench
