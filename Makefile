@@ -3,9 +3,9 @@ PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIG := signoff/pbias.toml
 
-.PHONY: all test signoff layout extracted layout-png sense-sweep feed-fit ring-characterise crossings startup-records bench-cpu time-top clean
+.PHONY: all test signoff layout extracted flow model model-temperature model-montecarlo layout-png sense-sweep feed-fit ring-characterise crossings startup-records linearity cmp-noise plots datasheet-table bench-cpu time-top clean
 
-all: rtl rtl/pb_feed_table.svh layout extracted
+all: rtl rtl/pb_feed_table.svh layout extracted flow model
 
 include rtl/rtl.mk
 
@@ -25,6 +25,32 @@ layout:
 extracted: layout
 	signoff extract signoff/pb_core.toml pb_core
 	$(PYTHON) scripts/merge_fingers.py build/extracted/pb_core.spice build/extracted/pb_core_merged.spice
+
+# pb_sar through the kit's OpenROAD flow on two threads, everything under build/flow. ORFS writes into the
+# folder it runs from, so it runs from there.
+FLOW_WORK = $(CURDIR)/build/flow
+
+flow:
+	@test -f "$(FLOW_HOME)/Makefile" || { echo "flow: FLOW_HOME does not hold the ORFS flow"; exit 1; }
+	mkdir -p $(FLOW_WORK)
+	cd $(FLOW_WORK) && /usr/bin/time -f "wall_seconds = %e\ncpu_seconds = %U + %S" -o make_flow.time \
+	  $(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/pb_sar/config.mk WORK_HOME=$(FLOW_WORK) NUM_CORES=2 finish \
+	  > make_flow.log 2>&1 || (tail -40 make_flow.log; exit 1)
+	cat $(FLOW_WORK)/make_flow.time
+
+# Verilog-A model of the detector and DAC. OpenVAF's default target is the host's own CPU, which we avoid.
+model: build/model/pb_detector.osdi
+
+build/model/pb_detector.osdi: model/pb_detector.va
+	mkdir -p build/model
+	openvaf --target_cpu generic $< -o $@
+
+# Records on the model, outside CI, written to doc/model_records.rst and its CSV files
+model-temperature: model extracted
+	$(PYTHON) scripts/model_temperature.py --jobs 2
+
+model-montecarlo: model extracted
+	$(PYTHON) scripts/model_montecarlo.py --jobs 2
 
 layout-png: layout
 	$(PYTHON_EXE) layout/plot_layout.py build/layout/pb_core.gds doc/pb_core_layout.png 900
@@ -46,6 +72,22 @@ crossings:
 # Restart after a power-good drop and the comparator bias start-up on the NQS model, in doc/startup_records.rst
 startup-records: all
 	$(PYTHON) scripts/startup_records.py --jobs 2
+
+# DNL and INL of pb_dac and pb_feed at typical, in doc/linearity.rst and doc/linearity.csv
+linearity: rtl/pb_feed_table.svh
+	$(PYTHON) scripts/linearity.py
+
+# Comparator noise against the LSB, an estimate from .noise, in doc/cmp_noise.rst
+cmp-noise: extracted
+	$(PYTHON) scripts/cmp_noise.py
+
+# Datasheet plots in doc/, from the records that exist
+plots:
+	$(PYTHON) scripts/plots.py
+
+# Results table of the datasheet and the README, from the last sign-off runs
+datasheet-table:
+	$(PYTHON) scripts/datasheet_table.py
 
 # CPU seconds of every bench at every corner, recorded in doc/bench_cpu.csv
 bench-cpu: all

@@ -12,7 +12,7 @@ kit's standard cells where a bench buffers logic, and were made by
 
 which writes a scratch configuration of kind models to build/crossings/crossings.toml, with these corners, the
 benches copied from signoff/pbias.toml and the rows that judge them, and runs ``signoff sim`` on it. The worst
-value of each row at each crossing is left in build/crossings/rows.txt. The run took 611 s of CPU (user time
+value of each row at each crossing is left in build/crossings/rows.txt. The run took 450 s of CPU (user time
 of the command).
 
 Crossings
@@ -48,21 +48,21 @@ each row applied at every crossing.
 =======================================  ============  ============  ============  ============  ============
 Figure (bench)                           ss_cold_low   ss_cold_high  ff_hot_low    ff_wcs        ss_bcs
 =======================================  ============  ============  ============  ============  ============
-Op-amp DC gain, dB (loop)                76.5          80.5          71.9          72.0          76.4
-Loop phase margin, deg (loop)            82.0          82.6          75.0          80.2          77.7
+Op-amp DC gain, dB (loop)                76.3          80.5          72.4          72.5          76.2
+Loop phase margin, deg (loop)            82.8          83.4          74.8          79.9          78.2
 Copy current, uA (headroom)              3.06          3.06          28.26         28.26         3.06
 Copy compliance, V (headroom)            0.793         1.081         0.742         0.742         0.793
-VMID plus one LSB, V (headroom)          0.476         0.588         0.474         0.481         0.473
-Copy margin, V (headroom)                0.317         0.494         0.268         0.261         0.320
-Feed at words 0 and 31, uA (feed)        51.2, 139.2   52.3, 142.2   53.8, 145.8   53.4, 144.5   51.5, 139.9
-Feed change over supply, % (feed)        0.73          0.73          0.52          0.32          0.99
+VMID plus one LSB, V (headroom)          0.476         0.588         0.473         0.480         0.472
+Copy margin, V (headroom)                0.317         0.493         0.269         0.262         0.321
+Feed at words 0 and 31, uA (feed)        51.1, 139.1   52.2, 142.0   54.1, 146.5   53.6, 145.1   51.4, 139.8
+Feed change over supply, % (feed)        0.56          0.56          0.50          0.31          0.86
 Wrong decisions (cmp)                    0             0             0             0             0
 Decision margin, mV (cmp)                6.95          7.54          7.20          4.18          5.65
 Comparator bias start, ns (cmp)          81.4          42.5          4.3           3.2           88.1
-Ring at word 16, MHz and V (ring)        280.6, 1.47   285.7, 1.47   350.3, 1.06   348.2, 1.05   281.8, 1.47
+Ring at word 16, MHz and V (ring)        280.4, 1.47   285.4, 1.47   351.5, 1.06   349.2, 1.06   281.6, 1.47
 Ring periods after equal sides (start)   3, 8          4, 7          4, 9          4, 9          3, 8
-DAC unit, uA (dac)                       1.280         1.303         1.776         1.732         1.302
-DAC worst step error, LSB (dac)          0.003         0.003         0.002         0.001         0.005
+DAC unit, uA (dac)                       1.533         1.560         1.592         1.578         1.535
+DAC worst step error, LSB (dac)          0.0002        0.0001        0.0005        0.0005        0.0004
 =======================================  ============  ============  ============  ============  ============
 
 The ring periods are counted in the last 20 ns of a 40 ns run, at feed words 0 and 31, after a release from
@@ -74,8 +74,7 @@ Findings
 
 No block stopped working at a crossing, so no row was added for one. Two figures are worth knowing. The
 comparator's decision margin is smallest with fast devices and high-sheet-resistance passives (4.2 mV at
-ff_wcs), where the LSB step at the compare node is largest. The DAC unit current moves from 1.28 uA (ss, -40 C)
-to 1.78 uA (ff, 125 C) against IREF/64 of 1.5625 uA, and by the same amount at the sign-off corners. Its 0.5 um
-wide unit sinks do not track the 2 um fingers of the reference diode over process and temperature, so the LSB
-follows the die in the same direction as the copy and compresses the code spread. The comp and drift benches
-include this, as they run the whole detector.
+ff_wcs), where the LSB step at the compare node is largest. The DAC unit current stays within 1.533 uA (ss, -40
+C) and 1.592 uA (ff, 125 C) against IREF/64 of 1.5625 uA, since the reference diode is made of 64 fingers of
+the unit's own size and the unit tracks it. The 2% left at ff and 125 C has the sign and place of the feed
+sink's error in signoff/pending (feed_sink_ff_hot), whose cause is not found.

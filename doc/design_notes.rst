@@ -38,6 +38,24 @@ and the port was removed.
 and a cascoded sink under a plain diode had a ratio error of up to 9% from the unequal drain voltages. Fix: the
 reference diode is cascoded as well, so every mirror output sees the same drain voltage as the diode.
 
+**DAC unit off IREF/64 by -18 to +15%.** The DAC's unit sinks are single 0.5 um fingers, while the reference
+diode they mirror was made of 2 um fingers, and the narrow-width effect moved the unit from 1.28 uA at ss and
+-40 C to 1.80 uA at ff and 125 C (dac bench). The DAC cascodes, at L = 0.5 um and a lower current density than
+the diode's cascode, also held the unit drains above MID. Fix: the reference diode, its cascode and the feed
+sink are made of 0.5 um fingers like the units (64 and 8 fingers), and each DAC cascode runs at the diode
+cascode's density with L = 2 um, so the unit drains sit at MID. The unit now runs 1.49 to 1.62 uA over the three
+corners at -40 and 125 C, and follows the current that the reference mirror delivers.
+
+**Feed sink 3.5% high at ff and 125 C.** XMF carries 12.83 uA where the diode's share is 12.40 uA (pb_bias alone
+at 1.08 V, fed by the reference mirror). MID then sits 55 mV below FMID, because the diode's cascode is short of
+saturation there, and the first reading blamed that alone. Three recorded attempts did not remove the error.
+An rppd XRC of 18 um, whose drop stays near 0.24 V over temperature where rsil's rises with it, halved the gap
+to 31 mV but gave 4.1%. A reference family at L = 4 um raised NBIAS by 0.1 V and gave 4.25%, and its reference
+mirror lost 7% of its current at ss, 125 C and 1.08 V. The same family with an rppd XRC of 15 or 18 um closed the
+gap to 12 to 17 mV and still gave 3.2 to 3.7%. The rest of the error is therefore not the cascode's, and its
+cause is not found. The design keeps rsil and L = 2 um, and the feed table absorbs the error, since feed_range
+holds at every corner.
+
 **IREF pin too high for a real reference.** With the 100 uA reference delivered by a PMOS mirror instead of an
 ideal source, the mirror lost 7.5% of its current at ss, 125 C and 1.08 V, because XRC put the IREF pin at
 0.84 V and left the mirror 0.24 V. Fix: XRC shortened from 420 to 340 um, so the pin sits 0.3 V below the supply
@@ -122,3 +140,18 @@ as never started, which gives a margin of -1.
 **Loop margin above 180 degrees passed.** With the Miller capacitor on the mirror node the loop's phase rises
 from its DC value, and the bench printed 317.6 degrees. Fix: the margin is folded into -180 to 180 degrees, which
 turns that figure into -42.4 degrees.
+
+**Loop bench stopped on a loop with no gain.** With the op-amp's inputs swapped the loop latches to a rail, the
+loop gain stays below unity at every frequency, and the margin search stopped the bench, so neither loop row had
+a figure. Fix: the bench prints both gains and leaves the margin out. On that slip the op-amp gain reads -104 dB
+and fails, and the margin row reads as not measured.
+
+**Model Monte Carlo varied the sense threshold alone.** Each sample changed the model's parameters with one
+altermod line that named them all, and ngspice applies only the first assignment of such a line to an OSDI
+model. Only the sense device's threshold shift moved, and the first Monte Carlo gave an unquantised code sigma of
+0.249 LSB against the 0.33 LSB of the transistor runs. Fix: one altermod a parameter, and a test whose changed
+parameter stands second on its sample.
+
+**Monte Carlo histogram of one sample a code.** The plot script looked for a column named count, which the
+Monte Carlo record does not have, and then counted each row as one sample, so every bar was 1 high. Fix: the
+script reads the record's samples column and fails if it is missing.

@@ -17,19 +17,19 @@ R2   Sense stack out of headroom at ff, 125 C, 1.08 V            Serious   MC 96
                                                                            replica of MS so it follows I_S, VMID near 0.44 VDD     1.08 V); comp rows
 R3   StrongARM kickback swamps the LSB at CMP_P                  Serious   rsil-loaded preamplifier, gain 6 to 8.4, ahead of the   cmp bench, row comparator_decisions
                                                                            latch                                                   (0.5 LSB either side, every corner)
-R4   Printed code sigma above the row although budgets are met  Serious   LSB of 15 to 20 mV at CMP_P, analog sigma 0.39 LSB      code_mismatch, with the unquantised code
+R4   Printed code sigma above the row although budgets are met   Serious   LSB of 15 to 20 mV at CMP_P, analog sigma 0.39 LSB      code_mismatch, with the unquantised code
                                                                                                                                    printed beside it
 R5   Supply figures leave out the logic                          Serious   pb_sar synthesised into kit cells in the top bench,     supply_calibrating, supply_running,
                                                                            clock gated after DONE                                  tests/test_synth.py
 R6   Symmetric ring never starts in ngspice                      Serious   start hold on A1 and B1, released by RING_EN half a     top and comp benches print the swing beside
                                                                            cycle after DONE                                        the frequency
-R7   Feed at codes 0 and 31 on the range limits                  Serious   52.3 uA base of 18 units and 2.90 uA units               feed bench, row feed_range
+R7   Feed at codes 0 and 31 on the range limits                  Serious   52.3 uA base of 18 units and 2.90 uA units              feed bench, row feed_range
 R8   FEED loaded on the edge that decides bit 0                  Minor     FEED, DONE and power-down one edge later (cycle 20)     logic bench checks FEED against CODE
-R9   Supply after calibration inside the power-down transient   Minor     average over the last 50 ns, comparator clock gated     supply_running
+R9   Supply after calibration inside the power-down transient    Minor     average over the last 50 ns, comparator clock gated     supply_running
                                                                            by EN_DET
 R10  code_mismatch refused if all 30 codes are equal             Minor     unquantised code printed too                            mismatch bench
 R11  Half a cycle of settling margin                             Minor     20 settle cycles, later 12 (see V1)                     startup row
-R12  4,096 Monte Carlo samples miss their own bound              Minor     4,200 samples on the model                              not built yet (listed)
+R12  4,096 Monte Carlo samples miss their own bound              Minor     4,200 samples on the model                              make model-montecarlo (doc/model_records.rst)
 R13  CI time rests on an unmeasured run length                   Minor     one top run timed (make time-top)                       README, planted faults aimed at short benches
 ===  ==========================================================  ========  ======================================================  =============================================
 
@@ -43,15 +43,15 @@ S1   The held code carries the start-up temperature, so a die    Serious   The c
      that warms after calibration gets the wrong feed                      (142 to 102 uA), which keeps the drift error small.
                                                                            No temperature slope was added to the DAC unit on
                                                                            purpose; its unintended one is S4.
-S2   Loop and frequency rows can pass on the schematic core     Serious   Not built yet: once pb_core is drawn, loop, comp,        listed in signoff/pending
-     although they bind the extracted one                                  drift and top take its extracted netlist and fail
-                                                                           where it is missing
-S3   Start hold leaves the ring latched in its equal-sides      Serious   A1 held at VSS and B1 at the ring node together,         ring_start bench, row ring_start_equal_sides
+S2   Loop and frequency rows can pass on the schematic core      Serious   pb_core is drawn, and loop, comp, drift, top,           every bench that holds pb_core
+     although they bind the extracted one                                  headroom and mismatch take its extracted netlist
+S3   Start hold leaves the ring latched in its equal-sides       Serious   A1 held at VSS and B1 at the ring node together,        ring_start bench, row ring_start_equal_sides
      state                                                                 cross-coupled pairs at half the main strength
-S4   The DAC unit follows process and temperature (1.28 uA at    Serious   Open. Unit sinks and reference diode of one finger      dac bench, row dac_step; crossings record;
-     ss, -40 C to 1.80 uA at ff, 125 C against IREF/64 of                  width would remove it but move every code, so it is     listed in signoff/pending
-     1.5625 uA), because its 0.5 um sinks do not track the                 left for the next change of the DAC
-     2 um fingers of the reference diode
+S4   The DAC unit follows process and temperature (1.28 uA at    Serious   The reference diode is now 64 fingers of 0.5u/2u, each  dac bench, row dac_step; model bench, which
+     ss, -40 C to 1.80 uA at ff, 125 C against IREF/64 of                  a DAC unit, so the unit tracks it. The model bench's    prints the unit at each corner
+     1.5625 uA), because its 0.5 um sinks do not track the                 block runs give 1.533 uA at ss_cold and 1.618 uA at
+     2 um fingers of the reference diode                                   ff_hot. The 3% left at ff and 125 C has the sign and
+                                                                           place of the feed sink's error (feed_sink_ff_hot)
 ===  ==========================================================  ========  ======================================================  =============================================
 
 Review of the landed design
@@ -63,7 +63,7 @@ found, with the runs that now cover them.
 ===  ==========================================================  ========  ======================================================  =============================================
 No.  Failing case                                                Severity  Fix, or reason for none                                 Covered by
 ===  ==========================================================  ========  ======================================================  =============================================
-T1   One top run took 651 s of CPU at tt and about 45 minutes   Serious   KLU in place of Sparse (Sparse's pivot search at ss     doc/bench_cpu.csv (make bench-cpu), CI time
+T1   One top run took 651 s of CPU at tt and about 45 minutes    Serious   KLU in place of Sparse (Sparse's pivot search at ss     doc/bench_cpu.csv (make bench-cpu), CI time
      at ss_cold, and CI 321 minutes of summed CPU                          and -40 C filled the matrix in), a relative tolerance
                                                                            of 1e-3 in the calibration, top and ring runs, ring
                                                                            runs of the feed path only, extracted fingers merged,
@@ -75,19 +75,19 @@ T2   Mismatch seed 70025 stopped with 'timestep too small' at    Serious   Cause
 T3   IREF was an ideal current source in every bench             Serious   A PMOS mirror from its own supply (64u/2u, about        every bench (benches/iref_source.spice)
                                                                            0.2 Mohm and 0.25 V of compliance), with XRC cut to
                                                                            340 um so the IREF pin keeps 0.3 V below 1.08 V
-T4   At fs the calibrated ring is further from a typical die    Minor     None. The detector senses the NMOS only, so a die       not a sign-off corner. The figures come from
-     than the uncompensated one (about 6% against 2.4% at                  whose PMOS is slow and NMOS fast is read as fast and    a run of the first landed design beside the
-     -40 C), but inside 12%                                                fed too little. It is a known limit of the technique    sign-off and were not re-run here
-T5   The start-up margin did not wait on the op-amp's bias leg  Serious   The margin also waits on PB of pb_opamp and NB of       startup row (top bench), mismatch bench
+T4   At fs the calibrated ring is further from a typical die     Minor     None. The detector senses the NMOS only, so a die       make model-temperature: on the model the ring
+     than the uncompensated one (about 6% against 2.4% at                  whose PMOS is slow and NMOS fast is read as fast and    at fs runs up to 7.58% slow and at sf 4.15%
+     -40 C), but inside 12%                                                fed too little. It is a known limit of the technique    fast, with no transistor run there
+T5   The start-up margin did not wait on the op-amp's bias leg   Serious   The margin also waits on PB of pb_opamp and NB of       startup row (top bench), mismatch bench
      or the comparator's constant-gm bias, which has a                     pb_cmp, and a node still at its off rail counts as a
      zero-current state                                                    start that never happened
-T6   Copy cascode short of saturation at ff, 125 C, 1.08 V      Minor     A bench artefact (no DAC, so ICOPY sat at 0.76 V). The  headroom bench, row copy_compliance
+T6   Copy cascode short of saturation at ff, 125 C, 1.08 V       Minor     A bench artefact (no DAC, so ICOPY sat at 0.76 V). The  headroom bench, row copy_compliance
                                                                            copy's compliance is now measured against VMID plus
                                                                            one LSB, 0.27 V of margin
 T7   Feed word 31 above 150 uA at 125 C                          Serious   Feed units of 2.90 uA and a base of 18 units, table     feed bench, row feed_range
                                                                            refitted
 T8   The ring's equal-sides start was no row                     Minor     ring_start bench at every corner, words 0 and 31        row ring_start_equal_sides
-T9   A Miller capacitor on the wrong node passed the loop row   Serious   The phase margin is folded into -180 to 180 degrees     tests/test_loopgain.py, planted faults
+T9   A Miller capacitor on the wrong node passed the loop row    Serious   The phase margin is folded into -180 to 180 degrees     tests/test_loopgain.py, planted faults
      with a margin of 317.6 degrees
 ===  ==========================================================  ========  ======================================================  =============================================
 
@@ -101,21 +101,21 @@ ran the comparator bias alone at ss, 1.08 V and -40 C. The count went to 12 cycl
 ===  ==========================================================  ========  ======================================================  =============================================
 No.  Failing case                                                Severity  Fix, or reason for none                                 Covered by
 ===  ==========================================================  ========  ======================================================  =============================================
-V1   Settling with 10 cycles: the compare node decays 6.2 times Minor     None needed at 10. A factor of 1.5 on the worst         startup row (10 to 11 cycles of margin)
+V1   Settling in 10 cycles: the compare node decays 6.2 times    Minor     None needed at 10. A factor of 1.5 on the worst         startup row (10 to 11 cycles of margin)
      a cycle (55 ns), op-amp slew at most 0.36 us, VCASP about             estimate of ss at 125 C (7.6 cycles) plus one cycle
      0.15 us, so the three corners settle within 6 cycles                  asks for 12
-V2   The benches stopped at fixed times, so a shorter count     Serious   top and calibration benches end 100 ns after the new    top and mismatch benches
+V2   The benches stopped at fixed times, so a shorter count      Serious   top and calibration benches end 100 ns after the new    top and mismatch benches
      would have saved nothing and lengthened the ring run                  DONE, so the ring runs exactly 100 ns
-V3   The logic bench dropped power-good only up to DONE, so     Serious   Drop cycles follow the trial cycles, and a drop that    logic bench
+V3   The logic bench dropped power-good only up to DONE, so      Serious   Drop cycles follow the trial cycles, and a drop that    logic bench
      drops set for cycles 22 to 28 would silently not happen               is never reached fails
-V4   The comparator's start-up device is simulated              Minor     None needed. With the kit's non-quasi-static model on   nqs_start and nqs_calibrate runs
+V4   The comparator's start-up device is simulated               Minor     None needed. With the kit's non-quasi-static model on   nqs_start and nqs_calibrate runs
      quasi-statically, which hides about 3.75 cycles of its                XMSU1 NB settles 457 ns after EN at ss, -40 C, and      (doc/startup_records.rst)
      turn-on delay                                                         the start-up margin falls from 11 to 7 cycles. At
                                                                            125 C the device never acts
-V5   A restart after a power-good drop is never simulated on    Minor     None needed. The restart begins with pb_cmp's VDDA at   restart runs (doc/startup_records.rst)
-     transistors, and pb_cmp's switched supply may float                   0.94 V and the Miller node at -57 to -71 mV, and gives
-                                                                           the same code and start-up margin as a first start at
-                                                                           ss_cold and ff_hot
-V6   The supply current is averaged over a shorter window       Minor     It rises by about 0.5% (1.6 uA at tt) from the start-   supply_calibrating
+V5   A restart after a power-good drop is never simulated on     Minor     None needed. The restart begins with pb_cmp's VDDA at   restart runs (doc/startup_records.rst)
+     transistors, and pb_cmp's switched supply may float                   0.96 V and the Miller node at -56 to -72 mV, and gives
+                                                                           the same code as a first start and no smaller start-up
+                                                                           margin at ss_cold and ff_hot
+V6   The supply current is averaged over a shorter window        Minor     It rises by about 0.5% (1.6 uA at tt) from the start-   supply_calibrating
                                                                            up charge and the mid-scale word
 ===  ==========================================================  ========  ======================================================  =============================================

@@ -15,7 +15,7 @@ which writes the scratch configuration build/startup/startup.toml, runs ``signof
 there and leaves every figure in build/startup/records.txt. The configuration includes signoff/pbias.toml, so
 pb_core is its extracted layout (capacitance only) and every other block is its schematic, with the kit's
 standard cells in pb_top and pb_sar on Icarus through d_cosim. All runs use the corners' nominal models with no
-mismatch draw. The whole target took 588 s of CPU (user and system time of its simulations).
+mismatch draw. The whole target took 334 s of CPU (user and system time of its simulations).
 
 Restart after a power-good drop
 -------------------------------
@@ -33,10 +33,10 @@ bench's deck, benches/calibrate.sp, at the same corner.
 ========  ===========  ==========  ===============  ==================
 Corner    Calibration  Code        Start-up margin  Calibration cycles
 ========  ===========  ==========  ===============  ==================
-ss_cold   first        2 (2.385)   11 cycles        20.3
-ss_cold   restart      2 (2.385)   11 cycles        20.3
-ff_hot    first        15 (15.68)  10 cycles        20.3
-ff_hot    restart      15 (15.68)  10 cycles        20.3
+ss_cold   first        1 (1.992)   11 cycles        20.3
+ss_cold   restart      1 (1.992)   11 cycles        20.3
+ff_hot    first        17 (17.45)  9 cycles         20.3
+ff_hot    restart      17 (17.45)  10 cycles        20.3
 ========  ===========  ==========  ===============  ==================
 
 The restart does begin from another state than a first start. The script also reads
@@ -45,12 +45,12 @@ the switched analog rail VDDA of pb_cmp and the Miller node N1 of the op-amp in 
 ============================================  ========  =======
 Restart run                                   ss_cold   ff_hot
 ============================================  ========  =======
-VDDA at the second power-good rise            0.946 V   0.409 V
-VDDA at the second EN_DET rise                0.943 V   0.007 V
+VDDA at the second power-good rise            0.964 V   0.560 V
+VDDA at the second EN_DET rise                0.960 V   0.033 V
 N1 at the first EN_DET rise                   3 mV      3 mV
-N1 at the second EN_DET rise                  -57 mV    -71 mV
-Lowest N1 from the drop to the second EN_DET  -133 mV   -192 mV
-Lowest N1 after the second DONE               -134 mV   -193 mV
+N1 at the second EN_DET rise                  -56 mV    -72 mV
+Lowest N1 from the drop to the second EN_DET  -124 mV   -200 mV
+Lowest N1 after the second DONE               -124 mV   -200 mV
 ============================================  ========  =======
 
 VDDA floats once the header turns off. At ss_cold it is still near VDD when EN_DET rises again, while at ff_hot
@@ -58,8 +58,8 @@ leakage has taken it to VSS. N1 is pulled below VSS through the Miller capacitor
 discharged at power-down, by the same amount after the drop as after every DONE, and it has not recovered when
 the detector restarts. The dip is too shallow to forward-bias a junction noticeably.
 
-Neither difference reaches the result. The second calibration's unquantised code equals the first's to the
-printed digits at both corners, and its start-up margin is the same number of decision instants.
+Neither difference reaches the code. The second calibration's unquantised code equals the first's to the
+printed digits at both corners. Its start-up margin is the same at ss_cold and one cycle more at ff_hot.
 
 Comparator bias start-up with the NQS model
 -------------------------------------------
@@ -88,7 +88,7 @@ nqs_bias     XMB1 to XMB4, XMSU1 to XMSU4, XMDN and XMDP          466 ns (4.66) 
 
 Times are from EN, with clock cycles in brackets. NB settles at 0.302 V at -40 C and at 0.170 V at 125 C in
 every variant. The whole calibration of benches/calibrate.sp was also run at ss_cold with rfmode = 1 on XMSU1
-(bench nqs_calibrate). It gave code 2 (2.385) as before and a start-up margin of 7 cycles, against 11 with the
+(bench nqs_calibrate). It gave code 1 (1.992) as before and a start-up margin of 7 cycles, against 11 with the
 default model.
 
 At -40 C the NQS module delays the start-up device's current by about 330 ns, about the time the charge of
@@ -105,5 +105,5 @@ Meaning for the settle count
 The slowest start found, NB with every bias device on the NQS model at ss and -40 C, ends 4.7 cycles after EN,
 7.8 cycles before the first decision. On the whole calibration the NQS start-up device lowers the start-up
 margin from 11 to 7 cycles, against a row that asks for at least 1. A restart after a power-good drop gives
-the same code and margin as a first start. The 12-cycle settle count therefore holds in both cases, and neither
-record asks for a longer count.
+the same code as a first start and no smaller margin. The 12-cycle settle count therefore holds in both cases,
+and neither record asks for a longer count.

@@ -16,6 +16,10 @@ import numpy as np
 VECTORS = ("gc", "x")
 
 
+class NoLoopGain(ValueError):
+    """The loop gain is below unity from DC on, as when the loop has latched to a rail."""
+
+
 def read(path):
     data = np.loadtxt(path, ndmin=2)
     if data.shape[1] != 3 * len(VECTORS) or data.shape[0] < 10:
@@ -42,7 +46,9 @@ def margins(frequency, gain):
     instead of one above 180 degrees."""
     magnitude = np.abs(gain)
     below = np.nonzero(magnitude < 1)[0]
-    if magnitude[0] <= 1 or not len(below):
+    if magnitude[0] <= 1:
+        raise NoLoopGain("the loop gain is below unity at the lowest frequency")
+    if not len(below):
         raise ValueError("the loop gain does not cross unity inside the sweep")
     k = below[0]
     phase = np.unwrap(np.angle(gain))
@@ -64,11 +70,19 @@ def main():
     if not np.allclose(frequency, frequency_gate):
         raise ValueError("the two runs have different frequencies")
     loop, opamp = solve(drain_run, gate_run)
-    crossing, margin = margins(frequency, loop)
     print(f"loop_gain_db = {20 * np.log10(abs(loop[0])):.2f}")
+    print(f"opamp_gain_db = {20 * np.log10(abs(opamp[0])):.2f}")
+
+    # A loop with no gain (latched, or fed back with the wrong sign) has no phase margin. Its gains are
+    # printed and pm_deg is left out, so the margin row reads as not measured and fails.
+    try:
+        crossing, margin = margins(frequency, loop)
+    except NoLoopGain as error:
+        print(f"note: {error}, no phase margin")
+        return 0
     print(f"unity_mhz = {crossing / 1e6:.3f}")
     print(f"pm_deg = {margin:.2f}")
-    print(f"opamp_gain_db = {20 * np.log10(abs(opamp[0])):.2f}")
+    return 0
 
 
 if __name__ == "__main__":

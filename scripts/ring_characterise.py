@@ -19,7 +19,7 @@ ROOT = Path(__file__).resolve().parents[1]
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 MODELS = PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/models"
 
-PROCESSES = ["ss", "tt", "ff"]
+PROCESSES = ["ss", "tt", "ff", "sf", "fs"]
 TEMPERATURES = [-40, 27, 125]
 FEEDS_UA = [52, 76, 100, 124, 148]
 VDD = 1.2

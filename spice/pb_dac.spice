@@ -18,7 +18,7 @@ XU4_12 N4 NDAC VSS VSS sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u 
 XU4_13 N4 NDAC VSS VSS sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XU4_14 N4 NDAC VSS VSS sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XU4_15 N4 NDAC VSS VSS sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XC4 C4 VCASN N4 VSS sg13_lv_nmos w=8u l=0.5u ng=8 as=1.82p ad=1.52p ps=13.6u pd=11u $ cascode, holds the unit drains near 0.2 V
+XC4 C4 VCASN N4 VSS sg13_lv_nmos w=8u l=2u ng=16 as=1.44p ad=1.36p ps=10.6u pd=9.44u $ cascode at the diode cascode's density, so N4 sits at MID
 XS4 OUT B4 C4 VSS sg13_lv_nmos w=4.8u l=0.13u ng=8 as=1.09p ad=0.912p ps=9.64u pd=7.84u $ steers to the compare node
 XD4 VDD BB4 C4 VSS sg13_lv_nmos w=4.8u l=0.13u ng=8 as=1.09p ad=0.912p ps=9.64u pd=7.84u $ dumps to VDD, so the current stays settled
 Cw4 N4 VSS 18f
@@ -32,7 +32,7 @@ XU3_4 N3 NDAC VSS VSS sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u p
 XU3_5 N3 NDAC VSS VSS sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XU3_6 N3 NDAC VSS VSS sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XU3_7 N3 NDAC VSS VSS sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XC3 C3 VCASN N3 VSS sg13_lv_nmos w=4u l=0.5u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u
+XC3 C3 VCASN N3 VSS sg13_lv_nmos w=4u l=2u ng=8 as=0.85p ad=0.68p ps=5.9u pd=4.72u
 XS3 OUT B3 C3 VSS sg13_lv_nmos w=2.4u l=0.13u ng=4 as=0.636p ad=0.456p ps=5.72u pd=3.92u
 XD3 VDD BB3 C3 VSS sg13_lv_nmos w=2.4u l=0.13u ng=4 as=0.636p ad=0.456p ps=5.72u pd=3.92u
 Cw3 N3 VSS 10f
@@ -42,7 +42,7 @@ XU2_0 N2 NDAC VSS VSS sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u p
 XU2_1 N2 NDAC VSS VSS sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XU2_2 N2 NDAC VSS VSS sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XU2_3 N2 NDAC VSS VSS sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XC2 C2 VCASN N2 VSS sg13_lv_nmos w=2u l=0.5u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
+XC2 C2 VCASN N2 VSS sg13_lv_nmos w=2u l=2u ng=4 as=0.51p ad=0.34p ps=3.54u pd=2.36u
 XS2 OUT B2 C2 VSS sg13_lv_nmos w=1.2u l=0.13u ng=2 as=0.408p ad=0.228p ps=3.76u pd=1.96u
 XD2 VDD BB2 C2 VSS sg13_lv_nmos w=1.2u l=0.13u ng=2 as=0.408p ad=0.228p ps=3.76u pd=1.96u
 Cw2 N2 VSS 6f
@@ -50,14 +50,14 @@ Cw2 N2 VSS 6f
 * bit 1, 2 units
 XU1_0 N1 NDAC VSS VSS sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XU1_1 N1 NDAC VSS VSS sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XC1 C1 VCASN N1 VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XC1 C1 VCASN N1 VSS sg13_lv_nmos w=1u l=2u ng=2 as=0.34p ad=0.17p ps=2.36u pd=1.18u
 XS1 OUT B1 C1 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XD1 VDD BB1 C1 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 Cw1 N1 VSS 4f
 
 * bit 0, 1 unit
 XU0_0 N0 NDAC VSS VSS sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XC0 C0 VCASN N0 VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XC0 C0 VCASN N0 VSS sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XS0 OUT B0 C0 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XD0 VDD BB0 C0 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 Cw0 N0 VSS 3f

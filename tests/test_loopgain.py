@@ -70,3 +70,22 @@ def test_missing_and_garbled_files_fail(tmp_path):
     short.write_text("\n".join("1 0 0 1 0 0" for _ in range(20)))
     with pytest.raises(ValueError):
         loopgain.read(short)
+
+
+def test_latched_loop_prints_its_gains_and_no_margin(tmp_path, monkeypatch, capsys):
+    # follower 0.01 and inverting gain 0.5 give |T| = 0.005 at every frequency
+    frequency = np.logspace(0, 6, 61)
+    ones = np.ones_like(frequency)
+    zeros = np.zeros_like(frequency)
+    drain = np.column_stack([frequency, ones, zeros, frequency, 0.01 * ones, zeros])
+    gate = np.column_stack([frequency, 0.5 * ones, zeros, frequency, ones, zeros])
+    np.savetxt(tmp_path / "drain.dat", drain)
+    np.savetxt(tmp_path / "gate.dat", gate)
+    with pytest.raises(loopgain.NoLoopGain):
+        loopgain.margins(frequency, -0.005 * ones)
+    monkeypatch.setattr("sys.argv", ["loopgain.py", str(tmp_path / "drain.dat"), str(tmp_path / "gate.dat")])
+    assert loopgain.main() == 0
+    printed = capsys.readouterr().out
+    assert "opamp_gain_db = -12.13" in printed
+    assert "loop_gain_db = -46.02" in printed
+    assert "pm_deg" not in printed

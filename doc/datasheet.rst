@@ -1,0 +1,234 @@
+pbias datasheet
+===============
+
+Self-calibrating process bias generator for ring-VCO PLLs, IHP SG13G2, sg13_lv devices.
+
+Description
+-----------
+
+pbias measures how strong the die's NMOS devices are and sets the current of a ring oscillator to suit. At each
+rise of power-good it senses the on-current of a minimum-length sg13_lv NMOS at VGS 0.6 V and VDS 0.3 V by
+regulated-drain detection, turns that current into a 5-bit process code with a successive-approximation search,
+powers the detector down and feeds the ring with a current taken from a 32-entry table of the code. A strong die
+gets less current and a weak die more, so the ring's frequency stays within 12% of a typical die's at the same
+supply and temperature. Between calibrations the code is held, and only the feed mirror and the clock-gated
+logic draw current.
+
+The IP is the analog top level pb_top and its logic pb_sar, joined as in benches/top.sp. The ring itself is the
+integrator's. Every analog device is sg13_lv MOS, rsil or cap_cmim, and pb_sar is synthesised into the kit's
+standard cells.
+
+Pins
+----
+
+=============  =========  ============================  ===============================================================
+Pin            Direction  Level                         Function
+=============  =========  ============================  ===============================================================
+VDD            supply     1.08 to 1.32 V                analog and logic supply
+VSS            supply     0 V                           ground
+VREF_G         input      0.6 V                         gate reference of the sense device, gate load only
+VREF_D         input      0.3 V                         drain reference of the sense device, op-amp input, gate load only
+IREF           input      100 uA into the pin           reference current from a PMOS source, pin at 0.55 to 0.81 V
+CLK            input      CMOS, 10 MHz                  calibration clock, stopped inside pb_sar after DONE
+PG             input      CMOS, asynchronous            power-good, a rising edge starts a calibration, low resets
+IFEED          output     50 to 150 uA, sourced         ring supply current into a ring node of 0.44 to 0.76 V
+RING_EN        output     CMOS                          releases the ring's start hold half a cycle after DONE
+DONE           output     CMOS                          high while the code is held and the feed is on
+CODE[4:0]      output     CMOS                          process code, valid while DONE is high
+=============  =========  ============================  ===============================================================
+
+EN_DET, DAC[4:0], FEED[4:0] and CMP run between pb_sar and pb_top inside the IP.
+
+Operating conditions
+--------------------
+
+===============================  ====================  ===============================================================
+Parameter                        Range                 Note
+===============================  ====================  ===============================================================
+Supply VDD                       1.08 to 1.32 V
+Junction temperature             -40 to 125 C
+Process                          ss, tt, ff            sf and fs are described under Known limits
+IREF                             100 uA                the benches deliver it through a PMOS mirror
+IREF source compliance           0.29 V below VDD      the pin sits at up to 0.79 V at ss, 125 C and 1.08 V
+VREF_G, VREF_D source            1 kohm                as in every bench
+CLK                              10 MHz, 50% duty      edges of 0.1 ns through 100 ohm in the benches
+Ring node at IFEED               0.44 to 0.76 V        the ring load at 52 to 148 uA over ss, tt and ff
+===============================  ====================  ===============================================================
+
+The IREF pin was measured with the benches' PMOS mirror as the source, on the schematic of pb_bias at the three
+sign-off processes, -40, 27 and 125 C and both supply ends (``signoff sim signoff/pbias.toml iref_pin --corner
+tt,ss_cold,ff_hot --at temp=-40,27,125 --at vdd=1.08,1.32``). The pin sits highest at ss, 125 C and 1.08 V, where
+the mirror delivers 95.96 uA with 0.286 V across it. The ring node range is that of the ring characterisation
+(doc/ring_frequency.csv, schematic, 1.2 V, -40 to 125 C).
+
+Calibration sequence
+--------------------
+
+pb_sar runs one calibration each time power-good rises. Power-good passes a two-flop synchroniser, and EN_DET
+rises at cycle 2. It powers up the detector (pb_core, pb_load and pb_cmp) and sets the DAC's trial word to 16.
+pb_sar then waits 12 cycles for the detector to settle. The comparator decides on each falling edge of CLK, and
+pb_sar keeps or clears the trial bit on the next rising edge, MSB first.
+
+=========  ===================================================================================
+Cycle      Event
+=========  ===================================================================================
+0          power-good seen high at a rising edge of CLK
+2          EN_DET rises, the detector starts, trial word 10000
+2 to 14    settling, 12 cycles
+14 to 18   bit trials, decided on the falling edges of cycles 14 to 18
+19         CODE loaded with the last decision
+20         DONE rises, FEED loaded from the table, EN_DET falls and the detector powers down
+20.5       RING_EN rises on the falling edge, the ring starts
+=========  ===================================================================================
+
+The calibration takes 20 cycles, 2 us at 10 MHz, from power-good to the held code. Once DONE is set, the kit's
+clock-gate cell stops the clock of every flop, so the logic holds its outputs without switching.
+
+A low level on power-good resets pb_sar at once. EN_DET, DONE, FEED and CODE clear, pb_feed turns every leg off
+and IFEED stops, while RING_EN holds the ring stopped. The next rise of power-good runs a fresh calibration. A
+drop of one cycle in the middle of a search gave the same code on restart at ss_cold and ff_hot
+(doc/startup_records.rst, extracted core). The code is not refreshed while power-good stays high, so a die that
+warms or cools after calibration keeps its code. The row frequency_after_drift covers that case.
+
+Electrical characteristics
+--------------------------
+
+Each row of the specification is given with its limit and the worst figure at each sign-off corner. The corners
+are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, worst-case passives) and ff_hot (ff, 1.32 V, 125 C, best-case
+passives). A row run at -40 and 125 C or at 1.08 and 1.32 V gives the worst of those points at each corner, and
+a row with a range gives the least and the greatest value. The logic and flow rows have no corner and stand
+under tt. The Source column names the netlist that made the figure. "Extracted core" means that pb_core is its
+extracted layout (capacitance only) and every other block its schematic, "schematic" that the bench holds no
+pb_core, and model_agreement compares the Verilog-A model with a calibration on the extracted core. "RTL" is
+pb_sar's SystemVerilog in Icarus, "routed flow" the routed block of the OpenROAD flow, and "drawn layout" the
+GDS of pb_core. The table is
+generated by ``make datasheet-table`` from the values of the last ``signoff run`` of signoff/pbias.toml and
+signoff/pb_core.toml.
+
+.. include:: datasheet_table.rst
+
+The rows' descriptions and their corners are those of the specification. The last three rows come from the
+sign-off of the drawn core: the copy current of pb_core alone, and our own count of violations of the LU.b and
+wide-metal spacing rules.
+
+DAC and feed linearity
+----------------------
+
+Both current DACs were swept over all 32 words by DC operating points at tt, on the nominal die
+(doc/linearity.rst, schematic, ``make linearity``). pb_dac sinks units of IREF/64 from the compare node held at
+VMID, and pb_feed sources its base of 18 units plus five binary legs into a node held at 0.65 V. The DNL is the
+step less one LSB, and the INL is taken from the line through the end points.
+
+.. include:: linearity.rst
+   :start-after: .. datasheet summary begins
+
+.. image:: feed_current.png
+
+.. image:: linearity_dnl_inl.png
+
+These are the systematic errors only. The random part of the DAC's error enters the code's mismatch figure,
+which covers every device of the detector and the DAC.
+
+Comparator noise
+----------------
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the comparator's noise is an
+estimate. A .noise analysis at the decision point of the last trial gives each device's share at the
+preamplifier's output, which is integrated over the StrongARM's integration window and referred to the compare
+node (doc/cmp_noise.rst, extracted core, ``make cmp-noise``). The sense core and the copy mirror make the
+largest share.
+
+.. include:: cmp_noise.rst
+   :start-after: .. datasheet summary begins
+
+The noise is small against the code's mismatch sigma under Mismatch below.
+
+Temperature and process on the model
+------------------------------------
+
+The continuous Verilog-A model of the detector and DAC (model/pb_detector.va, compiled by ``make model``) gives
+the compare-node voltage for a DAC word from the sense current's law in VGS, VDS and temperature, the mirror
+ratio, the DAC's unit and bit errors, R_L, VMID and the comparator's offset. The model bench takes these from
+block runs on transistors at a corner and runs pb_sar's search on the model, and row model_agreement compares
+its code with a calibration on transistors at the same corner. At tt, ss_cold and ff_hot both give codes 7, 1
+and 17, and the unquantised codes differ by at most 0.005 LSB (model bench, extracted core).
+
+For the sweep, the blocks ran at -40, 27 and 125 C for each of ss, tt, ff, sf and fs at 1.2 V, and the model ran
+the search every 5 C from -40 to 125 C (doc/model_records.rst, ``make model-temperature``). The codes of ss, tt
+and ff stay distinct and in order at every temperature. The feed of each code is the nominal feed of its table
+word, and the ring's frequency at that feed, interpolated in the ring characterisation, is set against a
+typical die's at the same temperature. The largest error over the sweep is 3.03% at ff among the sign-off
+processes, and 7.58% at fs, against the specification's 12%. doc/model_temperature.csv holds the code, feed word,
+feed and frequency error at every point.
+
+.. image:: model_code_temperature.png
+
+.. image:: model_frequency_error.png
+
+Mismatch
+--------
+
+The code's mismatch sigma comes from 30 fixed-seed samples of a full calibration on transistors at tt, with the
+kit's mismatch models on every device (row code_mismatch). A Monte Carlo of 4,200 samples on the model at tt sets
+a confidence interval beside it (doc/model_records.rst, ``make model-montecarlo``). Its devices, their sizes and
+their sensitivities to the kit's four mismatch parameters are taken from the simulated netlist and block runs,
+and the sigmas from the kit's own mismatch library.
+
+==================================  ======================  ======================  ======================
+Figure                              Model, 4,200 samples    Transistors, CI draw    Transistors, 4 draws
+==================================  ======================  ======================  ======================
+Code sigma (LSB)                    0.491                   0.504                   0.518
+95% interval of the sigma (LSB)     0.480 to 0.501          0.401 to 0.678          0.459 to 0.594
+Code 3-sigma (LSB)                  1.47                    1.51                    1.55
+Unquantised code sigma (LSB)        0.336                   0.365                   0.321 to 0.365
+==================================  ======================  ======================  ======================
+
+The transistor figures are those of the sign-off's draw and of seeds 7, 11 and 23 (30 samples each, extracted
+core, ``signoff sim signoff/pbias.toml mismatch --corner tt --seed N``), pooled in the last column, where the
+unquantised figure gives the range of the four draws. The model's sigma lies inside both transistor intervals,
+and every 3-sigma figure stays below the 2 LSB that row code_mismatch allows. The sense device alone gives 0.31
+LSB of the unquantised sigma on the model.
+
+.. image:: model_montecarlo.png
+
+Logic
+-----
+
+pb_sar is 153 cells of the kit's library, 24 of them flip-flops, in 2,442 um2 after the flow. It passes its
+self-checking bench and a reset test in Icarus, and goes through the kit's stock OpenROAD flow with no route
+violation and positive setup and hold slack at the slow and fast Liberty corners with a 5% derate (doc/flow.rst,
+``make flow``). The rows logic_bench, logic_reset and the three flow rows in the table above give the figures.
+
+Layout
+------
+
+pb_core, the sense device, its cascode, the op-amp and the detector mirror, is drawn with common-centroid pairs
+(layout/pb_core.py). It measures 100.6 by 67.6 um, is clean in the kit's KLayout DRC deck and matches its
+schematic in LVS (signoff/pb_core.toml). The other blocks are schematics with estimated wire loads.
+
+.. image:: pb_core_layout.png
+
+Known limits
+------------
+
+**Skewed process.** The detector senses the NMOS alone. A die whose NMOS is fast and PMOS slow (fs) reads as
+fast and is fed too little, and sf is the mirror case. On the model's sweep the ring at fs runs up to 7.58% slow
+of a typical die (at -10 C) and at sf up to 4.15% fast, inside the 12% limit, but these are not sign-off corners
+and no transistor calibration was run there.
+
+**Feed sink at ff and 125 C.** The feed reference sink of pb_bias carries 3.5% more than IREF/8 at ff and 125
+C, and the feed runs that much high at every word there. Three attempts did not find the cause
+(doc/design_notes.rst). The feed range holds at every corner.
+
+**Code held over temperature.** The code is measured once at power-good. A die that calibrates at one end of the
+temperature range and runs at the other keeps its code, and its error against a typical die then grows to the
+figure of row frequency_after_drift.
+
+**IREF accuracy.** Every figure assumes the 100 uA reference of the benches. The DAC unit and the feed follow the
+reference in proportion, so a reference that is 5% low gives a feed 5% low and codes about 5% high.
+
+Plots and records
+-----------------
+
+The plots are made by ``make plots`` (scripts/plots.py) from the records in doc/, and the layout plot by
+``make layout-png``. Each record names the command that made it.

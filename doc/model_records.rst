@@ -1,0 +1,91 @@
+Model records
+=============
+
+.. model-temperature begins; made by make model-temperature
+
+Temperature sweep
+-----------------
+
+``make model-temperature`` ran the block extraction of the model bench on transistors (extracted pb_core, every other
+block its schematic) at -40, 27 and 125 C for each of ss, tt, ff, sf and fs at 1.2 V, with wcs passives beside
+ss, bcs beside ff and typical passives otherwise. The sense law was fitted to the 27 sense points of the three
+temperatures at once (threshold, slope, DIBL, threshold temperature coefficient and mobility exponent), and
+every other parameter was given a parabola through its three values. The model then ran pb_sar's search at
+every 5 C from -40 to 125 C. The codes span 1 to 17. The codes of ss, tt and ff are distinct and in that order at every temperature.
+
+The feed word of each code is read from rtl/pb_feed_table.svh, and its current is the nominal current of pb_feed
+for that word (a base of 52.3 uA and units of 2.9 uA, as in
+scripts/feed_table.py). The ring frequency at that current is interpolated in doc/ring_frequency.csv, linearly in
+the feed current and linearly in temperature between -40, 27 and 125 C, and compared with a typical die's ring at
+its own code and the same temperature. The largest error is 7.58% (fs at
+-10 C), against the specification's 12%.
+
+=======  ==============  ==============  ==============  ===================  ==============
+Process  Code at -40 C   Code at 25 C    Code at 125 C   Worst error (%)      Sense law (%)
+=======  ==============  ==============  ==============  ===================  ==============
+ss       1 (1.97)        3 (3.38)        6 (6.44)        2.13                 2.66
+tt       4 (4.66)        7 (7.05)        11 (11.22)      0.00                 2.91
+ff       9 (9.46)        12 (12.88)      17 (17.55)      3.03                 2.79
+sf       3 (3.12)        4 (4.98)        8 (8.60)        4.15                 2.47
+fs       6 (6.79)        9 (9.70)        14 (14.25)      7.58                 2.84
+=======  ==============  ==============  ==============  ===================  ==============
+
+The codes are from the model, with the unquantised code in parentheses. The worst error is the largest
+frequency error of the process over the sweep, and the last column is the largest error of the sense law
+against the 27 transistor points of its process.
+
+.. model-temperature ends
+
+.. model-montecarlo begins; made by make model-montecarlo
+
+Mismatch Monte Carlo
+--------------------
+
+``make model-montecarlo`` ran the block extraction of the model bench on transistors at tt (1.2 V,
+27 C, extracted pb_core, every other block its schematic) and then 4,200 samples
+of pb_sar's search on the model, drawn with numpy's generator from seed 20240607. Each sample draws the kit's four
+mismatch parameters of every device that moves the code, as the kit's sg13_lv instances draw them in a mismatch
+run: a threshold shift and a mobility factor with sigmas of the kit's coefficients over sqrt(W*L), and a width
+and a length shift with the kit's absolute sigmas. The devices and their sizes are read from the simulated
+netlist, so the 16 diode units of the detector mirror, which the extraction merges into one 256 um device, are
+drawn once, as the transistor runs draw them. Each class's sensitivity to the four parameters is simulated on one
+kit instance at its operating point in the block runs. The comparator takes its input pair whole and the
+threshold of its StrongARM pair divided by the preamplifier's gain of 7.35. The
+op-amp takes the thresholds of its input pair and of its mirror load, the load at the input pair's gain, which
+overstates it. Cascodes, switches, the latch's cross-coupled pairs and the rsil resistors are left out.
+
+======================================  =================================
+Figure                                  Model, 4,200 samples
+======================================  =================================
+Code without mismatch                   7 (7.130)
+Mean code                               6.668
+Code sigma                              0.491 LSB (95%: 0.480 to 0.501)
+Code 3-sigma                            1.472 LSB
+Unquantised code sigma                  0.336 LSB (95%: 0.329 to 0.344)
+Samples off the nominal code            34.9% (99%: 33.0% to 36.8%)
+Samples more than 1 LSB off             0.07% (99%: 0.01% to 0.26%)
+======================================  =================================
+
+The intervals of the sigmas are chi-square intervals, and those of the proportions Clopper-Pearson intervals.
+The 3-sigma spread is below the specification's 2 LSB. The mismatch bench on transistors (30 samples of a full
+calibration) gave a code sigma of 0.504 LSB with CI's draw, with a 95% chi-square interval
+of 0.401 to 0.678 LSB, and 0.547, 0.521 and 0.498 LSB with seeds 7,
+11 and 23. The four draws pooled, 120 samples, give 0.518 LSB (95%: 0.459 to
+0.594 LSB).
+
+The sigma of the unquantised code from each group alone, on the same draws (model, linearised about the
+nominal point):
+
+======================================  ============
+Group                                   Sigma (LSB) 
+======================================  ============
+sense device                            0.312
+detector mirror                         0.092
+DAC units, reference and IREF mirror    0.082
+comparator                              0.052
+op-amp                                  0.014
+======================================  ============
+
+doc/model_montecarlo.csv holds the histogram of the code.
+
+.. model-montecarlo ends

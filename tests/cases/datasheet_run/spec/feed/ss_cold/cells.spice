@@ -1,0 +1,4 @@
+* The cells of bench feed
+* pb_core, extracted by the project
+.subckt pb_core VDD VSS
+.ends pb_core

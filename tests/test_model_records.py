@@ -1,0 +1,107 @@
+import numpy as np
+import pytest
+
+import model_montecarlo
+import model_temperature
+
+CASES = model_temperature.ROOT / "tests" / "cases"
+
+
+# Temperature laws
+
+def test_quadratic_recovers_a_parabola():
+    temperatures = [-40, 27, 125]
+    values = [2 + 0.01 * (t - 27) + 1e-4 * (t - 27) ** 2 for t in temperatures]
+    assert model_temperature.quadratic(temperatures, values) == pytest.approx((2, 0.01, 1e-4), rel=1e-9)
+    assert model_temperature.relative(temperatures, values) == pytest.approx((2, 0.005, 5e-5), rel=1e-9)
+
+
+def test_feed_words_of_a_short_table_fail():
+    with pytest.raises(ValueError, match="feed word for each code"):
+        model_temperature.feed_words(CASES / "linearity_table_short.svh")
+
+
+# Ring frequency and its error
+
+RING = {("tt", -40): (np.array([50.0, 150.0]), np.array([200.0, 400.0])),
+        ("tt", 125): (np.array([50.0, 150.0]), np.array([300.0, 500.0])),
+        ("fs", -40): (np.array([50.0, 150.0]), np.array([220.0, 440.0])),
+        ("fs", 125): (np.array([50.0, 150.0]), np.array([330.0, 550.0]))}
+
+
+def test_ring_frequency_interpolates_in_current_and_temperature():
+    assert model_temperature.ring_frequency(RING, "tt", -40, 100.0) == pytest.approx(300.0)
+    assert model_temperature.ring_frequency(RING, "tt", 42.5, 100.0) == pytest.approx(350.0)
+    assert model_temperature.ring_frequency(RING, "tt", 130, 100.0) is None
+    assert model_temperature.ring_frequency(RING, "sf", 27, 100.0) is None
+
+
+def test_frequency_error_sign():
+    rows = [{"process": "tt", "temp_c": -40, "feed_ua": 100.0}, {"process": "fs", "temp_c": -40, "feed_ua": 50.0},
+            {"process": "fs", "temp_c": 125, "feed_ua": 150.0}, {"process": "tt", "temp_c": 125, "feed_ua": 100.0}]
+    errors = [row["freq_error_pct"] for row in model_temperature.frequency_errors(rows, RING)]
+    # fs fed less runs slow against the typical die, fs fed more runs fast
+    assert errors == pytest.approx([0.0, 100 * (220 / 300 - 1), 100 * (550 / 400 - 1), 0.0])
+
+
+def test_order_faults_in_both_directions():
+    rows = [{"process": process, "temp_c": temperature, "code": code}
+            for temperature in model_temperature.TEMPERATURES for process, code in (("ss", 2), ("tt", 7), ("ff", 12))]
+    assert model_temperature.order_faults(rows) == []
+    for row in rows:
+        if row["temp_c"] == 50 and row["process"] == "ss":
+            row["code"] = 7
+        if row["temp_c"] == -40 and row["process"] == "ff":
+            row["code"] = 6
+    assert model_temperature.order_faults(rows) == [-40, 50]
+
+
+# Monte Carlo statistics
+
+def test_sigma_interval_brackets_the_sigma():
+    low, high = model_montecarlo.sigma_interval(0.5, 4200)
+    # large-sample form sigma * (1 -+ 1.96 / sqrt(2 (n - 1)))
+    assert low == pytest.approx(0.5 * (1 - 1.96 / np.sqrt(2 * 4199)), rel=2e-3)
+    assert high == pytest.approx(0.5 * (1 + 1.96 / np.sqrt(2 * 4199)), rel=2e-3)
+    low, high = model_montecarlo.sigma_interval(0.45, 30)
+    assert low == pytest.approx(0.358, abs=1e-3) and high == pytest.approx(0.605, abs=1e-3)
+
+
+def test_proportion_interval_at_the_ends():
+    low, high = model_montecarlo.proportion_interval(0, 4200)
+    assert low == 0 and high == pytest.approx(1 - 0.005 ** (1 / 4200), rel=1e-6)
+    low, high = model_montecarlo.proportion_interval(4200, 4200)
+    assert high == 1 and low == pytest.approx(0.005 ** (1 / 4200), rel=1e-6)
+
+
+def test_statistics_known_answer():
+    codes = [7] * 60 + [6] * 30 + [8] * 10
+    values = np.linspace(6.0, 8.0, 100)
+    result = model_montecarlo.statistics(codes, values, 7)
+    assert result["mean"] == pytest.approx(6.8)
+    assert result["sigma"] == pytest.approx(np.std(codes, ddof=1))
+    assert (result["away"], result["far"]) == (40, 0)
+    assert result["unquantised_sigma"] == pytest.approx(np.std(values, ddof=1))
+
+
+def test_kit_sigmas_read_the_kit():
+    sigmas = model_montecarlo.kit_sigmas()
+    assert set(sigmas) == {"sg13_lv_nmos", "sg13_lv_pmos"}
+    for values in sigmas.values():
+        assert 1e-4 < values["delvto"] < 0.05 and values["factuo"] > 0
+
+
+def test_kit_sigmas_fail_on_a_missing_parameter():
+    with pytest.raises(ValueError, match="sg13g2_lv_pmos_dl_mm"):
+        model_montecarlo.kit_sigmas(CASES / "kit_mismatch_missing")
+
+
+def test_write_section_replaces_only_its_own_section(tmp_path):
+    import model_records
+    path = tmp_path / "records.rst"
+    path.write_text("Title\n\n.. one begins; made by make one\n\nold\n\n.. one ends\n\n.. two begins; made by make two\n\nkept\n\n.. two ends\n")
+    model_records.write_section("one", "new", path)
+    assert path.read_text() == ("Title\n\n.. one begins; made by make one\n\nnew\n\n.. one ends\n\n"
+                                ".. two begins; made by make two\n\nkept\n\n.. two ends\n")
+    with pytest.raises(ValueError, match="no section three"):
+        model_records.write_section("three", "new", path)

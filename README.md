@@ -57,40 +57,53 @@ devices by scripts/merge_fingers.py), and signoff/pb_core.toml runs DRC, LVS and
 | pb_load | spice/pb_load.spice | R_L in rsil and the self-biased VMID generator |
 | pb_cmp | spice/pb_cmp.spice | constant-gm bias, rsil-loaded preamplifier, StrongARM, SR latch |
 | pb_feed | spice/pb_feed.spice | 52.3 uA base leg of 18 units and five binary legs of 2.90 uA units |
-| pb_sar | rtl/pb_sar.sv | synchroniser, settle counter, search, feed table, clock gate |
+| pb_sar | rtl/pb_sar.sv, flow/pb_sar/ | synchroniser, settle counter, search, feed table, clock gate; placed and routed by the kit's OpenROAD flow |
+| model | model/pb_detector.va | continuous Verilog-A model of the detector and DAC for OpenVAF |
 
 ## Results
 
-All figures come from one `.ci/run` on a clean clone of the commit that added doc/bench_cpu.csv, that is
-`signoff run signoff/pbias.toml` and `signoff run signoff/pb_core.toml`. The corners are tt (1.2 V, 27 C),
-ss_cold (ss, 1.08 V, -40 C, wcs passives) and ff_hot (ff, 1.32 V, 125 C, bcs passives). A row given at -40 and
-125 C or at 1.08 and 1.32 V ran at each of those at every corner named. In the Netlist column, "extracted core"
-means that pb_core is its extracted layout (capacitance only) and every other block its schematic, and
-"schematic" that the bench holds no pb_core.
+The table gives every row of the specification with its limit and the worst value at each corner, from the last
+`signoff run` of signoff/pbias.toml and signoff/pb_core.toml, both SIGNOFF PASS. It is written by
+`make datasheet-table` (scripts/datasheet_table.py), which also writes the same table into the datasheet. The
+corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, wcs passives) and ff_hot (ff, 1.32 V, 125 C, bcs
+passives). A row run at -40 and 125 C or at 1.08 and 1.32 V gives the worst of those points, and a row with a
+range gives its least and greatest value. The logic and flow rows have no corner and stand under tt. In the
+Source column, "extracted core" means that pb_core is its extracted layout (capacitance only) and every other
+block its schematic, and "schematic" that the bench holds no pb_core.
 
-| Row | Limit | tt | ss_cold | ff_hot | Bench | Netlist |
+<!-- results table begins; made by make datasheet-table -->
+| Row | Limit | tt | ss_cold | ff_hot | Source | Bench |
 |---|---|---|---|---|---|---|
-| Feed after calibration | 50 to 150 uA | 121.9 | 136.4 | 114.9 | top | extracted core |
-| Code (unquantised) | | 7 (7.22) | 2 (2.39) | 15 (15.68) | top | extracted core |
-| Calibration cycles | at most 40 | 20.3 | 20.3 | 20.3 | top | extracted core |
-| Start-up margin | at least 1 cycle | 10 | 11 | 10 | top | extracted core |
-| Supply while calibrating | at most 400 uA at tt | 312.6 | 147.4 | 644.2 | top | extracted core |
-| Supply after calibration | at most 40 uA at tt | 15.2 | 14.4 | 26.3 | top | extracted core |
-| Ring frequency and differential swing | | 361.2 MHz, 1.35 V | 368.1 MHz, 1.56 V | 371.4 MHz, 1.09 V | top | extracted core |
-| Op-amp DC gain, -40 and 125 C | at least 60 dB | 79.0, 75.5 | 76.8, 73.7 | 80.3, 76.1 | loop | extracted core |
-| Loop phase margin, -40 and 125 C | at least 55 deg | 79.6, 78.4 | 82.2, 81.0 | 76.4, 75.3 | loop | extracted core |
-| Copy compliance above VMID plus one LSB, 1.08 V | at least 0.1 V | | | 0.268 | headroom | extracted core |
-| Feed change from 1.08 to 1.32 V, worst code | at most 3% | 0.63 | 0.73 | 0.66 | feed | schematic |
-| Feed at words 0 and 31, worst of -40 and 125 C | 50 to 150 uA | 52.3, 143.8 | 50.6, 139.2 | 53.4, 148.1 | feed | schematic |
-| Comparator wrong decisions, 0.5 LSB from a threshold | 0 | 0 | 0 | 0 | cmp | schematic |
-| DAC step error, worst | at most 0.5 LSB | 0.001 | 0.003 | 0.002 | dac | schematic |
-| Ring periods after an equal-sides start, words 0 and 31 | at least 2 | 3, 8 | 3, 8 | 4, 9 | ring_start | schematic |
-| Code gap to a typical die, worst of 6 points | at least 1 LSB | | 2 | 4 | comp | extracted core |
-| Frequency error against a typical die, worst of 6 | at most 12% (8% stretch) | | 3.74 | 4.93 | comp | extracted core |
-| Uncompensated error, worst of 6 | printed | | 8.71 | 8.77 | comp | extracted core |
-| Error after calibrating at the other temperature end | at most 12% | | 10.01 | 10.27 | drift | extracted core |
-| Code mismatch sigma, 30 seeds | below 0.667 LSB | 0.450 | | | mismatch | extracted core |
-| Logic bench failures and unknown outputs after reset | 0 | 0, 0 | | | logic | RTL |
+| function_typical | 50 to 150 uA | 121.8 |  |  | extracted core | top |
+| function_corners | 50 to 150 uA | 121.8 | 139 | 112.4 | extracted core | top |
+| opamp_gain | at least 60 dB | 75.46 | 73.33 | 76.5 | extracted core | loop |
+| loop_phase_margin | at least 55 deg | 78.41 | 81.33 | 75.11 | extracted core | loop |
+| feed_supply | at most 3 % | 0.5634 | 0.5608 | 0.6617 | schematic | feed |
+| code_order | at least 1 LSB |  | 3 | 5 | extracted core | comp |
+| code_mismatch | at most 0.667 LSB | 0.504 |  |  | extracted core | mismatch |
+| calibration_cycles | at most 40 cycles | 20.3 | 20.31 | 20.3 | extracted core | top |
+| startup | at least 1 cycles | 11 | 11 | 9 | extracted core | top |
+| frequency_spread | at most 12 % |  | 4.09 | 3.37 | extracted core | comp |
+| frequency_spread_stretch | at most 8 % |  | 4.09 | 3.37 | extracted core | comp |
+| frequency_spread_uncompensated | printed |  | 6.42 to 9.04 | 7.5 to 9.14 | extracted core | comp |
+| supply_calibrating | at most 400 uA | 314 |  |  | extracted core | top |
+| supply_running | at most 40 uA | 15.24 |  |  | extracted core | top |
+| model_agreement | at most 1 LSB | 0 | 0 | 0 | model against the extracted core | model |
+| logic_bench | at most 0 | 0 |  |  | RTL | logic |
+| logic_reset | at most 0 | 0 |  |  | RTL | logic |
+| flow_setup_slack | at least 0 ns | 8.806 |  |  | routed flow | flow |
+| flow_hold_slack | at least 0 ns | 0.0967 |  |  | routed flow | flow |
+| flow_route_violations | at most 0 | 0 |  |  | routed flow | flow |
+| frequency_after_drift | at most 12 % |  | 10.02 | 10.65 | extracted core | drift |
+| comparator_decisions | at most 0 | 0 | 0 | 0 | schematic | cmp |
+| feed_range | 50 to 150 uA | 52.28 to 143.7 | 50.36 to 139.1 | 53.36 to 148.7 | schematic | feed |
+| copy_compliance | at least 0.1 V |  |  | 0.2687 | extracted core | headroom |
+| ring_start_equal_sides | at least 2 periods | 3 | 3 | 4 | schematic | ring_start |
+| dac_step | at most 0.5 LSB | 0.0002607 | 0.00123 | 0.0001467 | schematic | dac |
+| copy_current | 2 to 40 uA | 11.11 | 3.049 | 28.19 | extracted core | core_sense |
+| lub_violations | at most 0 | 0 |  |  | drawn layout | rules |
+| wide_metal_spacing | at most 0 | 0 |  |  | drawn layout | rules |
+<!-- results table ends -->
 
 The drawn core itself (signoff/pb_core.toml, SIGNOFF PASS) is DRC-clean in the kit's KLayout deck, matches its
 schematic in LVS (59 devices, 8 ports), measures 100.6 by 67.6 um with 369 fF of extracted wiring, and delivers
@@ -99,25 +112,28 @@ wide-metal spacing rules finds no violation. The straps on MS's source and drain
 0.22 ohm across the fingers (layout/pb_core.py prints them).
 
 The sense current at VGS 0.6 V and VDS 0.3 V spans 48.7 uA (ss, -40 C) to 449.9 uA (ff, 125 C), 9.2 times,
-and is 177.4 uA at tt and 27 C (doc/sense_current.rst, sense bench). The mismatch bench gave a code sigma of
-0.434, 0.466 and 0.484 LSB (unquantised 0.335, 0.325 and 0.328) with seeds 11, 23 and 7 beside CI's draw
+and is 177.4 uA at tt and 27 C (doc/sense_current.rst, sense bench). Beside CI's draw the mismatch bench gave a
+code sigma of 0.547, 0.521 and 0.498 LSB (unquantised 0.323, 0.330 and 0.321) with seeds 7, 11 and 23
 (`signoff sim signoff/pbias.toml mismatch --corner tt --seed N`), with every sample simulated. Seed 7 holds the
 sample that stopped the first landed design. The supply current at ff_hot is given for information only, since
 the limit applies at typical.
 
-The whole `.ci/run` took 867 s of wall time and 6,094 s of CPU (user and system) on 8 cores. The benches of the
-sign-off took 5,915 s of CPU in all, of which comp 2,230 s, mismatch 1,713 s, top 798 s and drift 686 s
-(doc/bench_cpu.csv, `make bench-cpu`). One top run takes 248 s of CPU at tt, 274 s at ss_cold and 276 s at
-ff_hot.
+The Verilog-A model found the same code as the transistors at every corner: 7 at tt, 1 at ss_cold and 17 at
+ff_hot, with the unquantised codes within 0.005 LSB (model bench). On the model, the code's mismatch sigma from
+4,200 samples at tt is 0.491 LSB, with a 95% interval of 0.480 to 0.501 LSB, and the worst frequency error over
+-40 to 125 C is 3.03% among ss, tt and ff and 7.58% at fs (doc/model_records.rst). pb_sar routes with no
+violation through the kit's OpenROAD flow, with a worst setup slack of 8.806 ns and a worst hold slack of
+0.097 ns over the slow and fast corners (doc/flow.rst). The datasheet, doc/datasheet.rst, gives the rest.
 
-The model, the OpenROAD flow of pb_sar, the datasheet and two of the planted faults are not built yet. They,
-and the weaknesses found at the crossings, stand in signoff/pending.
+The four planted faults are caught: a small Miller capacitor in the op-amp fails loop_phase_margin, one unit too
+many in bit 4 of the DAC fails dac_step, a code register loaded before the last decision fails logic_bench, and
+an open copy source in the drawn core fails LVS.
 
 ## Use
 
 The project needs the `signoff` tool (installed on the machine at /usr/local/bin/signoff), ngspice 45, Icarus
-Verilog, Yosys, Magic, Netgen, KLayout with its Python module (found through PYTHON_EXE) and the IHP SG13G2 kit
-under PDK_ROOT. Only a last line of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that every
+Verilog, Yosys, Magic, Netgen, KLayout with its Python module (found through PYTHON_EXE), OpenVAF, OpenROAD with
+its flow scripts under FLOW_HOME and the IHP SG13G2 kit under PDK_ROOT. Only a last line of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that every
 failure stands in signoff/pending.
 
 The whole-circuit bench at typical:
@@ -128,14 +144,21 @@ The tests:
 
     make test
 
-`make all` synthesises pb_sar, draws pb_core (`make layout`) and extracts it (`make extracted`). `make signoff`
-runs the whole sign-off of signoff/pbias.toml, and `signoff run signoff/pb_core.toml` that of the drawn core.
-`make time-top` times one whole-circuit run and `make bench-cpu` every bench at every corner. `make sense-sweep`,
-`make ring-characterise`, `make feed-fit`, `make crossings`, `make startup-records` and `make layout-png` remake
-the records in doc/. .ci/run installs what it uses, runs `make test` and then `signoff run` on every
-configuration in signoff/, and prints signoff/pending.
+`make all` synthesises pb_sar, draws pb_core (`make layout`), extracts it (`make extracted`), runs pb_sar through
+the OpenROAD flow (`make flow`) and compiles the Verilog-A model (`make model`). `make signoff` runs the whole
+sign-off of signoff/pbias.toml, and `signoff run signoff/pb_core.toml` that of the drawn core. `make time-top`
+times one whole-circuit run and `make bench-cpu` every bench at every corner. `make sense-sweep`,
+`make ring-characterise`, `make feed-fit`, `make crossings`, `make startup-records`, `make linearity`,
+`make cmp-noise`, `make model-temperature`, `make model-montecarlo` and `make layout-png` remake the records in
+doc/, `make plots` the datasheet's plots from them, and `make datasheet-table` the results tables of the
+datasheet and this file from the last sign-off runs. .ci/run installs what it uses, runs `make test` and then
+`signoff run` on every configuration in signoff/, and prints signoff/pending.
 
-Further documents: doc/design_review.rst (review findings and the runs that cover them), doc/design_notes.rst
+The datasheet for the integrator is doc/datasheet.rst. Further documents: doc/design_review.rst (review findings
+and the runs that cover them), doc/design_notes.rst
 (design failures met, with cause and fix), doc/sense_current.rst (the recorded I_S sweep), doc/crossings.rst
 (the block benches at the crossings of the ranges), doc/startup_records.rst (a restart after a power-good drop
-and the comparator's start on the non-quasi-static model) and doc/bench_cpu.csv (CPU seconds of every bench).
+and the comparator's start on the non-quasi-static model), doc/flow.rst (pb_sar through the OpenROAD flow),
+doc/linearity.rst (DNL and INL of the DAC and the feed), doc/cmp_noise.rst (the comparator's noise estimate),
+doc/model_records.rst (the model's temperature sweep and Monte Carlo) and doc/bench_cpu.csv (CPU seconds of
+every bench).
