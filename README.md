@@ -62,8 +62,9 @@ devices by scripts/merge_fingers.py), and signoff/pb_core.toml runs DRC, LVS and
 
 ## Results
 
-The table gives every row of the specification with its limit and the worst value at each corner, from the last
-`signoff run` of signoff/pbias.toml and signoff/pb_core.toml, both SIGNOFF PASS. It is written by
+The table gives every row of the specification with its limit and the worst value at each corner, from the
+`signoff run` of signoff/pbias.toml and signoff/pb_core.toml in one `.ci/run` on a clean clone, both SIGNOFF
+PASS. It is written by
 `make datasheet-table` (scripts/datasheet_table.py), which also writes the same table into the datasheet. The
 corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, wcs passives) and ff_hot (ff, 1.32 V, 125 C, bcs
 passives). A row run at -40 and 125 C or at 1.08 and 1.32 V gives the worst of those points, and a row with a
@@ -128,6 +129,13 @@ violation through the kit's OpenROAD flow, with a worst setup slack of 8.806 ns 
 The four planted faults are caught: a small Miller capacitor in the op-amp fails loop_phase_margin, one unit too
 many in bit 4 of the DAC fails dac_step, a code register loaded before the last decision fails logic_bench, and
 an open copy source in the drawn core fails LVS.
+
+That `.ci/run` took 724 s of wall time and 4,798 s of CPU (user and system) on 8 cores. The benches of the
+sign-off took 5,097 s of CPU in all when run one by one, of which comp 1,853 s, mismatch 1,440 s, top 718 s,
+drift 548 s and model 176 s (doc/bench_cpu.csv, `make bench-cpu`). `make flow` itself takes under 100 s of CPU (doc/flow.rst),
+and the flow bench only reads its results. In `make bench-cpu` the top run at ff_hot exits non-zero, because
+`signoff sim` there also judges supply_calibrating, whose limit applies at tt alone. Its CPU time is recorded
+all the same.
 
 ## Use
 
