@@ -10,12 +10,12 @@ instead of simulating.
 import argparse
 import re
 import sys
-import textwrap
 from pathlib import Path
 
 import numpy as np
 
 import scratch_sim
+from rst_text import paragraph, table as rst_table
 
 ROOT = Path(__file__).resolve().parent.parent
 FOLDER = ROOT / "build" / "cmp_noise"
@@ -246,17 +246,6 @@ def estimate(vectors, figures, latch):
     if not 0.8 < checks["rl_ratio"] < 1.25:
         raise NoiseError(f"R_L makes {checks['rl_ratio']:.3f} times the thermal noise of its resistance")
     return variance, checks
-
-
-def rst_table(header, rows):
-    widths = [max(len(str(cell)) for cell in column) for column in zip(header, *rows)]
-    rule = "  ".join("=" * width for width in widths)
-    line = lambda cells: "  ".join(str(cell).ljust(width) for cell, width in zip(cells, widths)).rstrip()
-    return "\n".join([rule, line(header), rule, *map(line, rows), rule])
-
-
-def paragraph(text):
-    return textwrap.fill(" ".join(text.split()), 112)
 
 
 def summary(variance, figures):

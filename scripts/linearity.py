@@ -10,12 +10,12 @@ import argparse
 import csv
 import re
 import sys
-import textwrap
 from pathlib import Path
 
 import numpy as np
 
 import scratch_sim
+from rst_text import paragraph, table as rst_table
 
 ROOT = Path(__file__).resolve().parent.parent
 FOLDER = ROOT / "build" / "linearity"
@@ -139,17 +139,6 @@ def write_csv(path, sweeps, results, table, origin):
                                  f"{result['inl_best'][word]:.6f}"])
         for code, word in enumerate(table):
             writer.writerow(["feed_code", code, word, f"{sweeps['feed'][0][word]:.5f}", "", "", ""])
-
-
-def rst_table(header, rows):
-    widths = [max(len(str(cell)) for cell in column) for column in zip(header, *rows)]
-    rule = "  ".join("=" * width for width in widths)
-    line = lambda cells: "  ".join(str(cell).ljust(width) for cell, width in zip(cells, widths)).rstrip()
-    return "\n".join([rule, line(header), rule, *map(line, rows), rule])
-
-
-def paragraph(text):
-    return textwrap.fill(" ".join(text.split()), 112)
 
 
 def record(sweeps, results, table, cpu, origin):
