@@ -111,30 +111,27 @@ def by_process(rows, value, path):
     return [(process, sorted(curves[process])) for process in order]
 
 
-def plot_code_temperature(path, out):
-    rows, generator = read_table(path, ["process", "temp_c", "code", "feed_word", "feed_ua"])
+def plot_against_temperature(path, out, column, label, title, **style):
+    rows, generator = read_table(path, ["process", "temp_c", column])
     figure, axes = plt.subplots(figsize=SIZE)
-    for process, points in by_process(rows, "code", path):
-        axes.plot(*zip(*points), "o-", markersize=3, drawstyle="steps-mid", label=process)
+    for process, points in by_process(rows, column, path):
+        axes.plot(*zip(*points), "o-", markersize=3, label=process, **style)
     axes.set_xlabel("Temperature (C)")
-    axes.set_ylabel("Process code")
-    axes.set_title("Process code against temperature, model")
+    axes.set_ylabel(label)
+    axes.set_title(title)
     axes.grid(alpha=0.3)
     axes.legend(fontsize=8, title="Process", title_fontsize=8)
     finish(figure, f"Verilog-A model, {Path(path).name}. {generator}", out)
+
+
+def plot_code_temperature(path, out):
+    plot_against_temperature(path, out, "code", "Process code", "Process code against temperature, model",
+                             drawstyle="steps-mid")
 
 
 def plot_frequency_error(path, out):
-    rows, generator = read_table(path, ["process", "temp_c", "freq_error_pct"])
-    figure, axes = plt.subplots(figsize=SIZE)
-    for process, points in by_process(rows, "freq_error_pct", path):
-        axes.plot(*zip(*points), "o-", markersize=3, label=process)
-    axes.set_xlabel("Temperature (C)")
-    axes.set_ylabel("Ring frequency error (%)")
-    axes.set_title("Frequency error against a typical die, model")
-    axes.grid(alpha=0.3)
-    axes.legend(fontsize=8, title="Process", title_fontsize=8)
-    finish(figure, f"Verilog-A model, {Path(path).name}. {generator}", out)
+    plot_against_temperature(path, out, "freq_error_pct", "Ring frequency error (%)",
+                             "Frequency error against a typical die, model")
 
 
 def plot_montecarlo(path, out):
