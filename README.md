@@ -130,7 +130,7 @@ The four planted faults are caught: a small Miller capacitor in the op-amp fails
 many in bit 4 of the DAC fails dac_step, a code register loaded before the last decision fails logic_bench, and
 an open copy source in the drawn core fails LVS.
 
-That `.ci/run` took 724 s of wall time and 4,798 s of CPU (user and system) on 8 cores. The benches of the
+That `.ci/run` took 791 s of wall time and 5,152 s of CPU (user and system) on 8 cores. The benches of the
 sign-off took 5,097 s of CPU in all when run one by one, of which comp 1,853 s, mismatch 1,440 s, top 718 s,
 drift 548 s and model 176 s (doc/bench_cpu.csv, `make bench-cpu`). `make flow` itself takes under 100 s of CPU
 (doc/flow.rst), and the flow bench only reads its results. In `make bench-cpu` the top run at ff_hot exits
