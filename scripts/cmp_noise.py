@@ -15,6 +15,7 @@ from pathlib import Path
 import numpy as np
 
 import scratch_sim
+from scratch_sim import FAILURE
 from rst_text import paragraph, table as rst_table
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -26,8 +27,6 @@ name = "cmp_noise"
 deck = "benches/cmp_noise.sp"
 """
 BOLTZMANN = 1.380649e-23
-FAILURE = re.compile(r"(?im)^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|no such vector|"
-                     r"no convergence|iteration limit")
 FIGURES = ("decision_code", "offset_mv", "lsb_mv", "transimpedance_ohm", "preamp_gain_ohm", "clock_s", "inner_s")
 LATCH_COLUMNS = ("time", "v(xcmp.clki)", "inner", "gm_p", "gm_n", "sid_p", "sid_n")
 

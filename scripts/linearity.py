@@ -15,6 +15,7 @@ from pathlib import Path
 import numpy as np
 
 import scratch_sim
+from scratch_sim import FAILURE
 from rst_text import paragraph, table as rst_table
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -32,8 +33,6 @@ deck = "benches/linearity_dac.sp"
 name = "linearity_feed"
 deck = "benches/linearity_feed.sp"
 """
-FAILURE = re.compile(r"(?im)^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|no such vector|"
-                     r"no convergence|iteration limit")
 # A flat step (DNL of -1) still never reverses, so it counts as monotonic within rounding.
 MONOTONIC_TOLERANCE = 1e-6
 TABLE_ENTRY = re.compile(r"^\s*5'd(\d+):\s*feed_word\s*=\s*5'd(\d+);")

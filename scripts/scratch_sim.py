@@ -1,10 +1,15 @@
 """One bench of a scratch configuration through signoff sim at tt, with the CPU time it took."""
 
 import os
+import re
 import subprocess
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+
+# ngspice failures in a run log
+FAILURE = re.compile(r"(?im)^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|no such vector|"
+                     r"no convergence|iteration limit")
 
 
 def run(config, text, bench, out):
