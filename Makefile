@@ -3,7 +3,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIG := signoff/pbias.toml
 
-.PHONY: all test signoff layout extracted flow model model-temperature model-montecarlo layout-png sense-sweep feed-fit ring-characterise crossings startup-records linearity cmp-noise plots datasheet-table bench-cpu time-top clean
+.PHONY: all test signoff layout extracted flow model record-packages model-temperature model-montecarlo layout-png sense-sweep feed-fit ring-characterise crossings startup-records linearity cmp-noise plots datasheet-table bench-cpu time-top clean
 
 all: rtl rtl/pb_feed_table.svh layout extracted flow model
 
@@ -18,25 +18,36 @@ signoff: all
 	signoff run $(CONFIG)
 
 # Drawn pb_core, from the kit's PCells through KLayout's Python module
-layout:
+LAYOUT := build/layout/pb_core.gds
+EXTRACTED := build/extracted/pb_core_merged.spice
+
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/pb_core.py
 	$(PYTHON_EXE) layout/pb_core.py
 
 # Capacitance extraction by Magic through signoff, fingers merged for simulation
-extracted: layout
+extracted: $(EXTRACTED)
+
+$(EXTRACTED): $(LAYOUT) spice/pb_core.spice spice/pb_opamp.spice signoff/pb_core.toml scripts/merge_fingers.py
 	signoff extract signoff/pb_core.toml pb_core
-	$(PYTHON) scripts/merge_fingers.py build/extracted/pb_core.spice build/extracted/pb_core_merged.spice
+	$(PYTHON) scripts/merge_fingers.py build/extracted/pb_core.spice $@
 
 # pb_sar through the kit's OpenROAD flow on two threads, everything under build/flow. ORFS writes into the
 # folder it runs from, so it runs from there.
 FLOW_WORK = $(CURDIR)/build/flow
+FLOW_RESULT := build/flow/results/ihp-sg13g2/pb_sar/base/6_final.odb
 
-flow:
+flow: $(FLOW_RESULT)
+
+$(FLOW_RESULT): $(RTL_SOURCES) $(wildcard flow/pb_sar/*)
 	@test -f "$(FLOW_HOME)/Makefile" || { echo "flow: FLOW_HOME does not hold the ORFS flow"; exit 1; }
 	mkdir -p $(FLOW_WORK)
 	cd $(FLOW_WORK) && /usr/bin/time -f "wall_seconds = %e\ncpu_seconds = %U + %S" -o make_flow.time \
 	  $(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/pb_sar/config.mk WORK_HOME=$(FLOW_WORK) NUM_CORES=2 finish \
 	  > make_flow.log 2>&1 || (tail -40 make_flow.log; exit 1)
 	cat $(FLOW_WORK)/make_flow.time
+	touch $@
 
 # Verilog-A model of the detector and DAC. OpenVAF's default target is the host's own CPU, which we avoid.
 model: build/model/pb_detector.osdi
@@ -81,8 +92,11 @@ linearity: rtl/pb_feed_table.svh
 cmp-noise: extracted
 	$(PYTHON) scripts/cmp_noise.py
 
-# Datasheet plots in doc/, from the records that exist
-plots:
+# Datasheet plots in doc/, from the records that exist. Only the plots need matplotlib, so CI leaves it out.
+record-packages:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+
+plots: record-packages
 	$(PYTHON) scripts/plots.py
 
 # Results table of the datasheet and the README, from the last sign-off runs

@@ -56,6 +56,21 @@ def measure(command, log):
     return usage.ru_utime + usage.ru_stime, time.monotonic() - start, os.waitstatus_to_exitcode(status)
 
 
+def relative(rows, reference=("top", "tt")):
+    """Rows of (config, bench, corner, cpu, wall) with each CPU time over that of the reference run appended."""
+    found = [row[3] for row in rows if (row[1], row[2]) == reference]
+    if len(found) != 1 or found[0] <= 0:
+        raise ValueError(f"no single {reference[0]} run at {reference[1]} with a CPU time to compare with")
+    return [row + (row[3] / found[0],) for row in rows]
+
+
+def write(handle, rows):
+    writer = csv.writer(handle)
+    writer.writerow(["config", "bench", "corner", "cpu_s", "wall_s", "per_top_tt"])
+    for config, bench, corner, cpu, wall, ratio in relative(rows):
+        writer.writerow([config, bench, corner, f"{cpu:.1f}", f"{wall:.1f}", f"{ratio:.3f}"])
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("configs", nargs="+", help="sign-off configurations")
@@ -82,13 +97,12 @@ def main():
     with ThreadPoolExecutor(arguments.jobs) as pool:
         results = list(pool.map(one, jobs))
 
+    rows = [(Path(config).stem, bench, corner or "none", cpu, wall) for config, bench, corner, cpu, wall, _ in results]
     with open(ROOT / arguments.out, "w", newline="") as handle:
         handle.write(f"# Made by `make bench-cpu` (scripts/bench_cpu.py {' '.join(arguments.configs)}), "
-                     f"one `signoff sim` a line, CPU summed over its simulations\n")
-        writer = csv.writer(handle)
-        writer.writerow(["config", "bench", "corner", "cpu_s", "wall_s"])
-        for config, bench, corner, cpu, wall, _ in results:
-            writer.writerow([Path(config).stem, bench, corner or "none", f"{cpu:.1f}", f"{wall:.1f}"])
+                     f"one `signoff sim` a line, CPU summed over its simulations. per_top_tt is the run's CPU over "
+                     f"that of the top bench at tt on the same machine, which compares machines.\n")
+        write(handle, rows)
     total = sum(result[3] for result in results)
     print(f"bench_cpu_total_s = {total:.0f}")
     # A row limited to some corners is judged at every corner that --corner names, so a run can exit

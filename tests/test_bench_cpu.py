@@ -66,3 +66,20 @@ def test_cpu_is_not_wall_time(tmp_path):
     assert idle[0] < 0.2 < idle[1]
     assert busy[2] == idle[2] == 0
     assert bench_cpu.measure([sys.executable, "-c", "raise SystemExit(3)"], tmp_path / "fail.log")[2] == 3
+
+
+def test_ratio_to_the_typical_top_run():
+    rows = [("pbias", "comp", "ss_cold", 900.0, 480.0), ("pbias", "top", "tt", 225.0, 230.0), ("pbias", "top", "ff_hot", 450.0, 460.0)]
+    ratios = [row[-1] for row in bench_cpu.relative(rows)]
+    assert ratios == pytest.approx([4.0, 1.0, 2.0])
+
+
+@pytest.mark.parametrize("rows", [
+    [("pbias", "comp", "ss_cold", 900.0, 480.0)],                                            # no top run
+    [("pbias", "top", "ff_hot", 450.0, 460.0)],                                              # top at another corner only
+    [("pbias", "top", "tt", 0.0, 1.0)],                                                      # no CPU time
+    [("pbias", "top", "tt", 200.0, 1.0), ("pbias", "top", "tt", 210.0, 1.0)],                # two references
+])
+def test_ratio_needs_one_typical_top_run(rows):
+    with pytest.raises(ValueError):
+        bench_cpu.relative(rows)
