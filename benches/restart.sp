@@ -27,8 +27,11 @@ rclk clk_src clk 100
 vpg pg_src 0 pwl(0 0 1.02u 0 1.021u {vdd} 2.62u {vdd} 2.621u 0 2.72u 0 2.721u {vdd})
 rpg pg_src pg 1k
 
-xsar vdd 0 clk pg cmp en_det dac4 dac3 dac2 dac1 dac0 feed4 feed3 feed2 feed1 feed0 code4 code3 code2 code1 code0 done ring_en pb_sar_cosim
-xtop vdd 0 vref_g vref_d iref clk en_det dac4 dac3 dac2 dac1 dac0 feed4 feed3 feed2 feed1 feed0 done cmp ifeed pb_top
+* N mode
+rskew skew_pin 0 1k
+xsar vdd 0 clk pg skew_pin cmp en_cal en_det en_pbias en_pdet dac4 dac3 dac2 dac1 dac0 feed4 feed3 feed2 feed1 feed0
++ code4 code3 code2 code1 code0 codep4 codep3 codep2 codep1 codep0 done ring_en pb_sar_cosim
+xtop vdd 0 vref_g vref_d iref clk en_cal en_det en_pbias en_pdet dac4 dac3 dac2 dac1 dac0 feed4 feed3 feed2 feed1 feed0 done cmp ifeed pb_top
 
 * ring held, the feed is only loaded here
 xring ifeed 0 ring_en a1 b1 vdd ring_load
@@ -37,19 +40,19 @@ xring ifeed 0 ring_en a1 b1 vdd ring_load
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-save v(pg) v(clk) v(en_det) v(done) v(dac4) v(dac3) v(dac2) v(dac1) v(dac0) v(code4) v(code3) v(code2) v(code1) v(code0) v(feed4) v(feed3) v(feed2) v(feed1) v(feed0) v(xtop.cmp_p) v(xtop.vmid) v(xtop.xcore.vcasp) v(xtop.xcore.xoa_pb) v(xtop.xcmp.nb) v(xtop.xcmp.vdda) v(xtop.xcore.xoa_n1) v(xtop.xcore.xoa_cc)
+save v(pg) v(clk) v(en_det) v(done) v(dac4) v(dac3) v(dac2) v(dac1) v(dac0) v(code4) v(code3) v(code2) v(code1) v(code0) v(feed4) v(feed3) v(feed2) v(feed1) v(feed0) v(xtop.xdetect.cmp_p) v(xtop.xdetect.vmid) v(xtop.xdetect.xcore.vcasp) v(xtop.xdetect.xcore.xoa_pb) v(xtop.xdetect.xcmp.nb) v(xtop.xdetect.xcmp.vdda) v(xtop.xdetect.xcore.xoa_n1) v(xtop.xdetect.xcore.xoa_cc)
 * The relative tolerance of the calibration bench, so that both calibrations compare on equal terms.
 option reltol=1e-3
 tran 0.2n 4.85u 0 2n
-let cmp_p = v(xtop.cmp_p)
-let vmid = v(xtop.vmid)
-let vcasp = v(xtop.xcore.vcasp)
+let cmp_p = v(xtop.xdetect.cmp_p)
+let vmid = v(xtop.xdetect.vmid)
+let vcasp = v(xtop.xdetect.xcore.vcasp)
 * pb_core comes from its extracted layout, where the op-amp's inner nets are flattened to xoa_NAME.
-let opamp_bias = v(xtop.xcore.xoa_pb)
-let cmp_bias = v(xtop.xcmp.nb)
-let cmp_supply = v(xtop.xcmp.vdda)
-let miller = v(xtop.xcore.xoa_n1)
-let miller_cap = v(xtop.xcore.xoa_cc)
+let opamp_bias = v(xtop.xdetect.xcore.xoa_pb)
+let cmp_bias = v(xtop.xdetect.xcmp.nb)
+let cmp_supply = v(xtop.xdetect.xcmp.vdda)
+let miller = v(xtop.xdetect.xcore.xoa_n1)
+let miller_cap = v(xtop.xdetect.xcore.xoa_cc)
 wrdata restart.dat pg clk en_det done dac4 dac3 dac2 dac1 dac0 code4 code3 code2 code1 code0 feed4 feed3 feed2 feed1 feed0 cmp_p vmid vcasp opamp_bias cmp_bias cmp_supply miller miller_cap
 .endc
 .end

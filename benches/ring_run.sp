@@ -1,12 +1,12 @@
 Ring run at a held feed word, with the feed path of pb_top and the detector left out
 .include ../spice/pb_bias.spice
-.include ../spice/pb_feed.spice
+.include ../spice/pb_output.spice
 .include ring_load.spice
 .include iref_source.spice
 .param word4=1 word3=0 word2=0 word1=0 word0=0
 
-* The detector is powered down while the ring runs, so only pb_bias, pb_feed and the buffers of pb_top
-* between them and the logic are simulated. That keeps the run at about a fifth of the devices.
+* The detectors are powered down while the ring runs, so only pb_bias and the feed side of pb_top are
+* simulated. That keeps the run at about a fifth of the devices.
 
 * supplies and bench references
 vdd_src vdd_in 0 {vdd}
@@ -34,27 +34,11 @@ rdone done_src done 300
 vre ring_en_src 0 pwl(0 0 70n 0 70.1n {vdd})
 rre ring_en_src ring_en 300
 
-* buffers of pb_top
-xid1 doneb done vdd 0 sg13g2_inv_1
-xid2 fen doneb vdd 0 sg13g2_inv_1
-xf4 f4 feed4 vdd 0 sg13g2_buf_1
-xf3 f3 feed3 vdd 0 sg13g2_buf_1
-xf2 f2 feed2 vdd 0 sg13g2_buf_1
-xf1 f1 feed1 vdd 0 sg13g2_buf_1
-xf0 f0 feed0 vdd 0 sg13g2_buf_1
-xfb4 fb4 feed4 vdd 0 sg13g2_inv_1
-xfb3 fb3 feed3 vdd 0 sg13g2_inv_1
-xfb2 fb2 feed2 vdd 0 sg13g2_inv_1
-xfb1 fb1 feed1 vdd 0 sg13g2_inv_1
-xfb0 fb0 feed0 vdd 0 sg13g2_inv_1
-
 * feed path and the ring, with the wire loads of pb_top
 xbias 0 iref nbias pfeed pcasf pb_bias
-xfeed vdd 0 pfeed pcasf fen f4 f3 f2 f1 f0 fb4 fb3 fb2 fb1 fb0 ifeed pb_feed
+xoutput vdd 0 pfeed pcasf feed4 feed3 feed2 feed1 feed0 done ifeed pb_output
 cw_nbias nbias 0 40f
 cw_iref iref 0 40f
-cw_ifeed ifeed 0 30f
-cw_pfeed pfeed 0 20f
 vring ring_gnd 0 0
 xring ifeed ring_gnd ring_en a1 b1 vdd ring_load
 

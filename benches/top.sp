@@ -3,6 +3,10 @@ Whole circuit from a supply ramp, pb_sar as kit cells, ring load released after 
 .include ../build/rtl/pb_sar_cells.spice
 .include ring_load.spice
 .include iref_source.spice
+.param skew=0
+* The skew mode's second search ends 17 cycles after the first.
+.param stop={3.2u + skew*1.7u}
+.csparam stop={stop}
 
 * supplies and bench references
 vdd_src vdd_in 0 pwl(0 0 0.5u {vdd})
@@ -18,14 +22,17 @@ rrg vrg_src vref_g 1k
 vrd vrd_src 0 pwl(0 0 0.5u 0.3)
 rrd vrd_src vref_d 1k
 
-* 10 MHz clock and power-good
+* 10 MHz clock, power-good and the mode pin
 vclk clk_src 0 pulse(0 {vdd} 0.65u 0.1n 0.1n 49.9n 100n)
 rclk clk_src clk 100
 vpg pg_src 0 pwl(0 0 1.02u 0 1.021u {vdd})
 rpg pg_src pg 1k
+vskew skew_src 0 pwl(0 0 0.5u {vdd*skew})
+rskew skew_src skew_pin 1k
 
-xsar vdd 0 clk pg cmp en_det dac4 dac3 dac2 dac1 dac0 feed4 feed3 feed2 feed1 feed0 code4 code3 code2 code1 code0 done ring_en pb_sar_cells
-xtop vdd 0 vref_g vref_d iref clk en_det dac4 dac3 dac2 dac1 dac0 feed4 feed3 feed2 feed1 feed0 done cmp ifeed pb_top
+xsar vdd 0 clk pg skew_pin cmp en_cal en_det en_pbias en_pdet dac4 dac3 dac2 dac1 dac0 feed4 feed3 feed2 feed1 feed0
++ code4 code3 code2 code1 code0 codep4 codep3 codep2 codep1 codep0 done ring_en pb_sar_cells
+xtop vdd 0 vref_g vref_d iref clk en_cal en_det en_pbias en_pdet dac4 dac3 dac2 dac1 dac0 feed4 feed3 feed2 feed1 feed0 done cmp ifeed pb_top
 
 * ring, its ground return measured for the feed current
 vring ring_gnd 0 0
@@ -35,19 +42,21 @@ xring ifeed ring_gnd ring_en a1 b1 vdd ring_load
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-save v(pg) v(clk) v(en_det) v(done) v(dac4) v(dac3) v(dac2) v(dac1) v(dac0) v(code4) v(code3) v(code2) v(code1) v(code0) v(feed4) v(feed3) v(feed2) v(feed1) v(feed0) v(xtop.cmp_p) v(xtop.vmid) v(xtop.xcore.vcasp) v(xtop.xcore.xoa_pb) v(xtop.xcmp.nb) v(a1) v(b1) v(ifeed) i(vdd_src) i(vring)
+save v(pg) v(clk) v(en_det) v(en_pdet) v(done) v(dac4) v(dac3) v(dac2) v(dac1) v(dac0) v(code4) v(code3) v(code2) v(code1) v(code0) v(codep4) v(codep3) v(codep2) v(codep1) v(codep0) v(feed4) v(feed3) v(feed2) v(feed1) v(feed0) v(xtop.xdetect.cmp_p) v(xtop.xdetect.vmid) v(xtop.xdetect.xcore.vcasp) v(xtop.xdetect.xcore.xoa_pb) v(xtop.xdetect.xcmp.nb) v(xtop.xdetect.xpdet.vcasp) v(xtop.xdetect.xpdet.vcn) v(a1) v(b1) v(ifeed) i(vdd_src) i(vring)
 * A relative tolerance of 1e-3 halves the run and moved the unquantised code by 0.003 LSB at tt.
 option reltol=1e-3
-tran 0.2n 3.2u 0 1n
-let cmp_p = v(xtop.cmp_p)
-let vmid = v(xtop.vmid)
-let vcasp = v(xtop.xcore.vcasp)
+tran 0.2n $&stop 0 1n
+let cmp_p = v(xtop.xdetect.cmp_p)
+let vmid = v(xtop.xdetect.vmid)
+let vcasp = v(xtop.xdetect.xcore.vcasp)
 * pb_core comes from its extracted layout, where the op-amp's inner nets are flattened to xoa_NAME.
-let opamp_bias = v(xtop.xcore.xoa_pb)
-let cmp_bias = v(xtop.xcmp.nb)
+let opamp_bias = v(xtop.xdetect.xcore.xoa_pb)
+let cmp_bias = v(xtop.xdetect.xcmp.nb)
+let pdet_bias = v(xtop.xdetect.xpdet.vcasp)
+let pdet_cascode = v(xtop.xdetect.xpdet.vcn)
 let idd = -i(vdd_src)
 let iring = i(vring)
 let vr = v(ifeed)
-wrdata top.dat pg clk en_det done dac4 dac3 dac2 dac1 dac0 code4 code3 code2 code1 code0 feed4 feed3 feed2 feed1 feed0 cmp_p vmid vcasp opamp_bias cmp_bias idd iring a1 b1 vr
+wrdata top.dat pg clk en_det en_pdet done dac4 dac3 dac2 dac1 dac0 code4 code3 code2 code1 code0 codep4 codep3 codep2 codep1 codep0 feed4 feed3 feed2 feed1 feed0 cmp_p vmid vcasp opamp_bias cmp_bias pdet_bias pdet_cascode idd iring a1 b1 vr
 .endc
 .end

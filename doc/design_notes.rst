@@ -155,3 +155,37 @@ parameter stands second on its sample.
 **Monte Carlo histogram of one sample a code.** The plot script looked for a column named count, which the
 Monte Carlo record does not have, and then counted each row as one sample, so every bar was 1 high. Fix: the
 script reads the record's samples column and fails if it is missing.
+
+Skew mode
+---------
+
+**Source loop with 3 degrees of margin.** The first source amplifier drove the nine-unit pass gate from a weak
+second stage, so its second pole sat near the crossover and the loop rang at 10 MHz. Fix: a 12.5 uA second
+stage, a 1.56 uA first-stage tail and a 2.4 pF Miller capacitor with a 3.5 kohm nulling resistor. The ploop
+bench then reads 65.7 to 79.5 degrees at every corner, supply and temperature end.
+
+**Drain amplifier gain of 34 dB.** The NMOS cascode bias of the folded cascode sat at 0.72 V and pushed the
+folding cascodes into triode. Fix: VCN from a cascode replica on a triode device, which keeps the folding nodes
+0.17 to 0.28 V above VSS.
+
+**Source amplifier offset of 2.3 mV.** Halving the first-stage tail left the second stage at the wrong current
+ratio to the load, a systematic offset. Fix: the second stage sized to 16 times the load's current density.
+
+**Drain loop split at the amplifier output.** The loop bench first took the drain loop's gain as the product of
+the amplifier (sink gate over D_P) and the plant. The Miller capacitor joins the sink gate to D_P, so that path
+was counted in both halves and one earlier design read 128 MHz and 31 degrees, where a break at the amplifier's
+input read 1.5 MHz and 88 degrees. Fix: each loop's gain is taken from its own closed-loop response, a break at
+the amplifier's input gate, and the split at the outputs gives only the amplifiers' DC gains, where it is exact.
+
+**Loop lag past a full turn read as a good margin.** With the drain Miller capacitor left out, the lag at the
+crossing passed 360 degrees, and folding the margin into -180 to 180 degrees gave 166 to 180 degrees. Fix: a
+margin below -180 degrees is kept as it is, in the one margin function that both loop benches use.
+
+**Skew table fitted at three temperatures.** The first skew-mode feed fit used the ring and sense records at
+-40, 27 and 125 C only and reached 1.71% there, but the model's 5 C sweep found 4.36% at sf and 0 C, because
+the fit had placed the table's steps on the code boundaries of those three temperatures. Fix: the fit
+interpolates the sense currents (a parabola in temperature) and the ring frequency onto a 5 C grid and fits
+there, which gave 2.93% on the grid.
+
+**Model temperature sweep collided with itself.** The N and P model searches of one point shared a run folder
+and replaced each other's link to the compiled model. Fix: a folder for each search.

@@ -75,9 +75,11 @@ T2   Mismatch seed 70025 stopped with 'timestep too small' at    Serious   Cause
 T3   IREF was an ideal current source in every bench             Serious   A PMOS mirror from its own supply (64u/2u, about        every bench (benches/iref_source.spice)
                                                                            0.2 Mohm and 0.25 V of compliance), with XRC cut to
                                                                            340 um so the IREF pin keeps 0.3 V below 1.08 V
-T4   At fs the calibrated ring is further from a typical die     Minor     None. The detector senses the NMOS only, so a die       make model-temperature: on the model the ring
+T4   At fs the calibrated ring is further from a typical die     Minor     None in the N mode. The detector senses the NMOS only,  make model-temperature: on the model the ring
      than the uncompensated one (about 6% against 2.4% at                  whose PMOS is slow and NMOS fast is read as fast and    at fs runs up to 7.58% slow and at sf 4.15%
-     -40 C), but inside 12%                                                fed too little. It is a known limit of the technique    fast, with no transistor run there
+     -40 C), but inside 12%                                                so a die whose PMOS is slow and NMOS fast is read as    fast, with no transistor run there. The skew
+                                                                           fast and fed too little. The skew mode mends it (K1     mode's rows, skew bench
+                                                                           to K5 and W1)
 T5   The start-up margin did not wait on the op-amp's bias leg   Serious   The margin also waits on PB of pb_opamp and NB of       startup row (top bench), mismatch bench
      or the comparator's constant-gm bias, which has a                     pb_cmp, and a node still at its off rail counts as a
      zero-current state                                                    start that never happened
@@ -118,4 +120,58 @@ V5   A restart after a power-good drop is never simulated on     Minor     None 
                                                                            margin at ss_cold and ff_hot
 V6   The supply current is averaged over a shorter window        Minor     It rises by about 0.5% (1.6 uA at tt) from the start-   supply_calibrating
                                                                            up charge and the mid-scale word
+===  ==========================================================  ========  ======================================================  =============================================
+
+
+Review of the skew mode
+-----------------------
+
+The skew mode was reviewed before it was built, by hand calculation from the netlists and the kit's mismatch
+library. Each finding changed the plan.
+
+===  ==========================================================  ========  ======================================================  =============================================
+No.  Failing case                                                Severity  Fix, or reason for none                                 Covered by
+===  ==========================================================  ========  ======================================================  =============================================
+K1   The source loop's amplifier has both inputs at 0.6 V,       Serious   An amplifier of its own. Its NMOS pair (40u/2u) runs    rows p_source_gain and p_source_phase_margin
+     which a PMOS pair cannot take at 1.08 V, and pb_opamp's               deep in weak inversion with its tail at 0.32 V at ss,   (ploop bench, every corner at -40 and 125 C
+     power-down would turn the pass device fully on at enable              -40 C and 1.08 V. The pass gate is held at VDD while    and 1.08 and 1.32 V), skew_startup_p
+                                                                           off
+K2   The drain loop holds D_P through a common-source sink, a    Serious   A single-stage folded-cascode amplifier with a Miller   rows p_drain_gain and p_drain_phase_margin,
+     gain stage inside the loop, so pb_opamp there would cross             capacitor from D_P to the sink gate, its crossover 3.5  planted fault pdet_no_drain_miller
+     over near 45 MHz with about 10 degrees of margin                      to 4.4 times the source loop's
+K3   Both detectors on at once break the 400 uA row              Serious   The searches run one after the other, with separate     rows skew_supply_n_search and
+                                                                           enables for pb_core (EN_DET), the P detector (EN_PDET)  skew_supply_p_search (top_skew bench)
+                                                                           and its amplifiers' bias (EN_PBIAS), and the compare
+                                                                           load, comparator and DAC steering (EN_CAL), which stay
+                                                                           on through both searches
+K4   Two to six cycles cannot settle the P detector from cold    Serious   12 P settle cycles, DONE at cycle 37, the P amplifiers  rows skew_calibration_cycles, skew_startup_p
+                                                                           biased from the start of the N search                   and skew_top_cycles
+K5   An unsynchronised SKEW pin can select the P table with      Minor     SKEW passes a two-flop synchroniser and is latched at   logic bench (SKEW toggled before, during and
+     CODEP at reset, or split the sequence from the table                  cycle 2 as the mode of that calibration                 after a calibration), reset test with SKEW
+                                                                                                                                   high
+===  ==========================================================  ========  ======================================================  =============================================
+
+Review of the landed design before the skew mode
+------------------------------------------------
+
+These came from runs that the sign-off did not make, on a clean clone with pb_core extracted.
+
+===  ==========================================================  ========  ======================================================  =============================================
+No.  Failing case                                                Severity  Fix, or reason for none                                 Covered by
+===  ==========================================================  ========  ======================================================  =============================================
+W1   Skewed dies: at fs, 1.2 V and -10 C the calibrated ring     Serious   The skew mode (K1 to K5)                                skew bench, rows skew_frequency_spread and
+     ran 7.52% slow of a typical die, against 2.18% without                                                                        skew_frequency_spread_uncompensated
+     compensation
+W2   A die's mismatch was in no frequency row (a whole die at    Serious   The mismatch bench runs each sample's ring at the feed  rows frequency_mismatch and
+     tt gave a frequency sigma of 1.28%)                                   word of each mode                                       frequency_mismatch_skew
+W3   CPU seconds alone do not compare machines, and the run      Minor     doc/bench_cpu.csv gives each run's CPU over that of     make bench-cpu, README
+     cost had no headroom on a slower machine                              the top bench at tt. The calibration benches leave out
+                                                                           the feed side, which is off until DONE, and a
+                                                                           calibration at tt fell from 52 to 14 s of CPU with the
+                                                                           same code
+W4   make all drew and extracted pb_core twice in CI             Minor     Layout, extraction and flow are file targets with       .ci/run
+                                                                           their real inputs
+W5   make plots needed matplotlib, which nothing installed       Minor     make plots installs it first                            make plots
+W6   Power-good raised at 60% of the supply ramp leaves pb_sar   Minor     None needed. The kit-cell netlist resets on the level,  datasheet, calibration sequence
+     on d_cosim unknown, since its reset is an edge                        and only the co-simulation model differs
 ===  ==========================================================  ========  ======================================================  =============================================

@@ -42,17 +42,18 @@ The clock is 100 ns (10 MHz), with 0.5 ns of setup and 0.1 ns of hold uncertaint
 derate (0.95 early, 1.05 late) on cells and wires. The ports face pb_top's kit cells and the analog blocks, so
 most outputs are timed to the falling edge, when pb_cmp decides. The SDC gives the reason beside each value.
 
-=========================  ===============================================  =========================================================
-Port                       Constraint                                       Reason
-=========================  ===============================================  =========================================================
-clk                        driven by sg13g2_buf_4                           the chip's clock distribution
-cmp                        0.5 to 20 ns after the falling edge, buf_1       pb_cmp decides as CLK falls, through pb_top's buffer
-pg                         10 ns bound, no hold check                       asynchronous, released through the two-flop synchroniser
-dac, en_det, feed, done    settled 25 ns before the falling edge            CMP_P, the comparator clock and pb_feed settle by then
-code                       50 ns before the next rising edge                status word for the chip's logic
-ring_en                    25 ns before the next rising edge                releases the ring's start hold only
-every output               10 fF                                            one or two gate inputs and about 100 um of wire
-=========================  ===============================================  =========================================================
+=================================  ===============================================  =========================================================
+Port                               Constraint                                       Reason
+=================================  ===============================================  =========================================================
+clk                                driven by sg13g2_buf_4                           the chip's clock distribution
+cmp                                0.5 to 20 ns after the falling edge, buf_1       pb_cmp decides as CLK falls, through pb_top's buffer
+pg, skew                           10 ns bound, no hold check                       asynchronous, each through its two-flop synchroniser
+dac, feed, done                    settled 25 ns before the falling edge            CMP_P and pb_feed settle by then
+en_cal, en_det, en_pbias, en_pdet  settled 25 ns before the falling edge            the comparator clock and the detector bias settle by then
+code, codep                        50 ns before the next rising edge                status words for the chip's logic
+ring_en                            25 ns before the next rising edge                releases the ring's start hold only
+every output                       10 fF                                            one or two gate inputs and about 100 um of wire
+=================================  ===============================================  =========================================================
 
 Results
 -------
@@ -68,37 +69,38 @@ unrouted nets and antenna violations in the final database.
 =========================================  ==========  ==========
 Figure                                     slow        fast
 =========================================  ==========  ==========
-Worst setup slack                          8.806 ns    9.500 ns
-Worst setup slack of a clocked path        23.33 ns    24.01 ns
-Worst hold slack                           0.371 ns    0.097 ns
+Worst setup slack                          8.655 ns    9.437 ns
+Worst setup slack of a clocked path        23.31 ns    24.00 ns
+Worst hold slack                           0.380 ns    0.100 ns
 =========================================  ==========  ==========
 
-The bench prints the worst of the two corners: setup_slack_ns = 8.8063, hold_slack_ns = 0.0967 and
+The bench prints the worst of the two corners: setup_slack_ns = 8.6548, hold_slack_ns = 0.0995 and
 route_violations = 0, and each meets the specification's row. The worst setup slack at both corners is the
-release of pg through the reset buffers, held to its 10 ns bound. The worst clocked path is EN_DET to its
-output port, against the falling-edge budget. The worst hold path is the count's bit 3 fed back to itself at
-the fast corner. The detailed router started from 39 violations and left none after its sixth pass, and no net
-is unrouted or breaks the antenna rule. No pin exceeds Liberty's slew, capacitance or fanout limit at either
-corner.
+release of pg through the reset buffers, held to its 10 ns bound. The worst clocked path is EN_CAL to its
+output port, against the falling-edge budget. The worst hold path is FEED[0] fed back to itself at the fast
+corner. The detailed router started from 81 violations and left none after its fourth pass, and no net is
+unrouted or breaks the antenna rule. No pin exceeds Liberty's slew, capacitance or fanout limit at either corner.
 
 ==========================================  ========
 Cells (fill cells aside)                    Count
 ==========================================  ========
-Flip-flops                                  24
+Flip-flops                                  34
 Clock gate                                  1
-Clock buffers and inverter                  7
-Port and repair buffers                     31
-Inverters                                   12
-Other logic                                 78
-Total                                       153
+Clock buffers and dummy loads               16
+Port, repair and hold buffers               52
+Inverters                                   18
+Other logic                                 174
+Total                                       295
 ==========================================  ========
 
-The cells cover 2,442 um2, 35% of the 6,985 um2 core, in a die of 119.7 um by 119.7 um, and 422 fill cells
-close the rows. Synthesis gives 24 flip-flops, not 25, because bit 4 of every feed word is 1, so FEED[4] and
-DONE come from one register.
+The cells cover 4,082 um2, 33% of the 12,207 um2 core, in a die of 147.1 um by 147.1 um, and 757 fill cells
+close the rows. Synthesis gives 34 flip-flops, not 35, because bit 4 of every feed word is 1 in both modes, so
+FEED[4] and DONE come from one register. Most of the logic that the skew mode adds is its two tables and their
+saturated sum. Yosys maps pb_sar to 142 cells with skew tables that repeat the N table and to 216 with the fitted
+ones.
 
-``make flow`` took 83.1 s of wall time and 93.8 s of CPU (82.3 s user, 11.5 s system) on two threads, and a
-rerun with nothing to rebuild takes about 5 s. The flow bench takes 2.1 s of CPU at tt.
+``make flow`` took 107.2 s of wall time and 133.5 s of CPU (113.2 s user, 20.3 s system) on two threads. The
+flow bench takes 2.1 s of CPU at tt.
 
 Not covered
 -----------

@@ -6,7 +6,7 @@ Model records
 Temperature sweep
 -----------------
 
-``make model-temperature`` ran the block extraction of the model bench on transistors (extracted pb_core, every other
+``python3 scripts/model_temperature.py --jobs 2 --skew-tables fit`` ran the block extraction of the model bench on transistors (extracted pb_core, every other
 block its schematic) at -40, 27 and 125 C for each of ss, tt, ff, sf and fs at 1.2 V, with wcs passives beside
 ss, bcs beside ff and typical passives otherwise. The sense law was fitted to the 27 sense points of the three
 temperatures at once (threshold, slope, DIBL, threshold temperature coefficient and mobility exponent), and
@@ -33,6 +33,28 @@ fs       6 (6.79)        9 (9.70)        14 (14.25)      7.58                 2.
 The codes are from the model, with the unquantised code in parentheses. The worst error is the largest
 frequency error of the process over the sweep, and the last column is the largest error of the sense law
 against the 27 transistor points of its process.
+
+In the skew mode the model ran the P search as well, with MSP's law fitted in the same way to its 27 points of the
+three temperatures. k_P and the P loops' offsets are from pb_pdet's copy into a compare node held at VMID, k_P with
+a parabola in temperature (0.1082, 0.1088, 0.1091, 0.1094, 0.1096 at 27 C over the processes). The P codes span 2
+to 22. The P codes of ss, tt and ff are distinct and in that order at every temperature. The feed word is the sum
+of the N word of the N code and the P step of the P code, clipped to 0 to 31, from the lists that
+``scripts/feed_fit.py --skew`` fits, and the typical die uses its own codes in the same tables. The largest error
+in the skew mode is 4.30% (sf at -5 C), where the N mode's is 7.58%.
+
+=======  ===============  ===============  ===============  ==========  ==========  ===============
+Process  P code at -40 C  P code at 25 C   P code at 125 C  N mode (%)  Skew (%)    P sense law (%)
+=======  ===============  ===============  ===============  ==========  ==========  ===============
+ss       2 (2.28)         3 (3.87)         7 (7.65)         2.13        2.90        5.52
+tt       6 (6.36)         8 (8.84)         14 (14.01)       0.00        0.00        3.60
+ff       12 (12.82)       16 (16.15)       22 (22.42)       3.03        1.59        2.62
+sf       9 (9.55)         12 (12.49)       18 (18.48)       4.15        4.30        2.96
+fs       4 (4.13)         6 (6.18)         10 (10.59)       7.58        2.08        4.48
+=======  ===============  ===============  ===============  ==========  ==========  ===============
+
+The P codes are from the model, with the unquantised code in parentheses. The two error columns give the largest
+frequency error of the process over the sweep in each mode, and the last column the largest error of MSP's law
+against its 27 transistor points.
 
 .. model-temperature ends
 

@@ -1,11 +1,12 @@
-// Regulated-drain detector and binary DAC of pbias, static and continuous
+// Regulated-drain detectors and binary DAC of pbias, static and continuous. EN_PDET selects the
+// P detector's copy into the compare node, as pb_sar does in the second search of the skew mode.
 
 `include "constants.vams"
 `include "disciplines.vams"
 
-module pb_detector(vdd, vss, vref_g, vref_d, b4, b3, b2, b1, b0, cmp_p, vmid, cmp);
-    inout vdd, vss, vref_g, vref_d, b4, b3, b2, b1, b0, cmp_p, vmid, cmp;
-    electrical vdd, vss, vref_g, vref_d, b4, b3, b2, b1, b0, cmp_p, vmid, cmp;
+module pb_detector(vdd, vss, vref_g, vref_d, b4, b3, b2, b1, b0, cmp_p, vmid, cmp, en_pdet);
+    inout vdd, vss, vref_g, vref_d, b4, b3, b2, b1, b0, cmp_p, vmid, cmp, en_pdet;
+    electrical vdd, vss, vref_g, vref_d, b4, b3, b2, b1, b0, cmp_p, vmid, cmp, en_pdet;
 
     // temperature of the fitted values, C
     parameter real tnom = 27.0;
@@ -25,6 +26,23 @@ module pb_detector(vdd, vss, vref_g, vref_d, b4, b3, b2, b1, b0, cmp_p, vmid, cm
     parameter real ratio = 0.0625 from (0:inf);
     parameter real ratio_tc1 = 0.0;
     parameter real ratio_tc2 = 0.0;
+
+    // P sense device MSP, EKV in VSG and VSD, its source and drain held by two loops
+    parameter real ispec_p = 50e-6 from (0:inf);
+    parameter real vt0_p = 0.45;
+    parameter real slope_p = 1.3 from [1:inf);
+    parameter real dibl_p = 0.0 from [0:inf);
+    parameter real vt_tc_p = -0.8e-3;
+    parameter real mobility_exponent_p = 1.5;
+    parameter real vt_shift_p = 0.0;
+    parameter real sense_error_p = 0.0 from (-1:inf);
+    parameter real source_offset = 0.0;
+    parameter real drain_offset = 0.0;
+
+    // P copy, k_P
+    parameter real ratio_p = 0.1 from (0:inf);
+    parameter real ratio_p_tc1 = 0.0;
+    parameter real ratio_p_tc2 = 0.0;
 
     // DAC, units of IREF/64
     parameter real iref = 100e-6 from (0:inf);
@@ -57,6 +75,7 @@ module pb_detector(vdd, vss, vref_g, vref_d, b4, b3, b2, b1, b0, cmp_p, vmid, cm
 
     real dt, ut, tratio;
     real vgs, vds, vt, forward, reverse, sense;
+    real vsg, vsd, vt_p, sense_p, copy_p, select;
     real copy, unit, dac;
     real r_l, mid, threshold;
 
@@ -94,8 +113,18 @@ module pb_detector(vdd, vss, vref_g, vref_d, b4, b3, b2, b1, b0, cmp_p, vmid, cm
         reverse = softplus((vgs - vt - slope * vds) / (2.0 * slope * ut));
         sense = ispec * pow(tratio, 2.0 - mobility_exponent) * (forward * forward - reverse * reverse) * (1.0 + sense_error);
 
-        // copy into the compare node
+        // P sense current, S_P at VREF_G and D_P at VREF_D, each with its loop's offset
+        vsg = V(vref_g, vss) + source_offset;
+        vsd = vsg - V(vref_d, vss) - drain_offset;
+        vt_p = vt0_p + vt_tc_p * dt + vt_shift_p - dibl_p * vsd;
+        forward = softplus((vsg - vt_p) / (2.0 * slope_p * ut));
+        reverse = softplus((vsg - vt_p - slope_p * vsd) / (2.0 * slope_p * ut));
+        sense_p = ispec_p * pow(tratio, 2.0 - mobility_exponent_p) * (forward * forward - reverse * reverse) * (1.0 + sense_error_p);
+
+        // copy of the selected detector into the compare node
         copy = ratio * (1.0 + ratio_tc1 * dt + ratio_tc2 * dt * dt) * sense;
+        copy_p = ratio_p * (1.0 + ratio_p_tc1 * dt + ratio_p_tc2 * dt * dt) * sense_p;
+        select = level(V(en_pdet, vss), V(vdd, vss), logic_width);
 
         // binary DAC sinking from the compare node
         unit = iref / 64.0 * (1.0 + unit_error) * (1.0 + unit_tc1 * dt + unit_tc2 * dt * dt);
@@ -108,7 +137,7 @@ module pb_detector(vdd, vss, vref_g, vref_d, b4, b3, b2, b1, b0, cmp_p, vmid, cm
         // R_L to VMID, VMID from its own source resistance
         r_l = r_load * (1.0 + r_load_tc1 * dt + r_load_tc2 * dt * dt);
         mid = vmid_ratio * V(vdd, vss) + vmid_tc1 * dt + vmid_tc2 * dt * dt;
-        I(vdd, cmp_p) <+ copy;
+        I(vdd, cmp_p) <+ (1.0 - select) * copy + select * copy_p;
         I(cmp_p, vss) <+ dac;
         I(cmp_p, vmid) <+ V(cmp_p, vmid) / r_l;
         I(vmid, vss) <+ (V(vmid, vss) - mid) / r_mid;

@@ -6,7 +6,7 @@ RTL_KIT_VERILOG = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/sg13g2_
                   $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/sg13g2_udp.v
 RTL_SOURCES := rtl/pb_sar.sv rtl/pb_feed_table.svh
 
-.PHONY: rtl rtl-logic rtl-logic-netlist rtl-check rtl-test
+.PHONY: rtl rtl-logic rtl-logic-netlist rtl-check rtl-check-n rtl-check-skew rtl-test
 
 rtl: $(RTL_BUILD)/pb_sar_cells.spice $(RTL_BUILD)/pb_sar_cosim.vvp
 
@@ -36,10 +36,15 @@ rtl-logic-netlist: $(RTL_BUILD)/pb_sar_synth.v
 rtl-test: $(RTL_BUILD)/pb_sar_cells.spice
 	$(PYTHON) -m pytest -q tests/test_synth.py tests/test_feed_table.py
 
-# Transistor-level cells beside the d_cosim RTL, about six minutes of one ngspice thread
-rtl-check: $(RTL_BUILD)/pb_sar_cells.spice $(RTL_BUILD)/pb_sar_cosim.vvp
-	mkdir -p $(RTL_BUILD)/check
-	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit rtl/pb_sar_check.spice $(RTL_BUILD)/pb_sar_cells.spice $(RTL_BUILD)/check/
-	sed 's#$$ROOT#$(CURDIR)#' benches/pb_sar_cosim.spice > $(RTL_BUILD)/check/pb_sar_cosim.spice
-	cd $(RTL_BUILD)/check && PDK=ihp-sg13g2 ngspice -b pb_sar_check.spice > check.log 2>&1
-	grep -E '^(logic_idd|en_|done_|ring_en_|cycles_|dac_settle|code_|feed_)[a-z_]* = ' $(RTL_BUILD)/check/check.log
+# Transistor-level cells beside the d_cosim RTL, once in each mode, about six and ten minutes of one ngspice thread
+RTL_CHECK_FIGURES := '^(skew_mode|logic_idd|en_|done_|ring_en_|cycles_|dac_settle|code_|codep_|feed_)[a-z_]* = '
+
+rtl-check: rtl-check-n rtl-check-skew
+
+rtl-check-n rtl-check-skew: rtl-check-%: $(RTL_BUILD)/pb_sar_cells.spice $(RTL_BUILD)/pb_sar_cosim.vvp
+	mkdir -p $(RTL_BUILD)/check/$*
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(RTL_BUILD)/pb_sar_cells.spice $(RTL_BUILD)/check/$*/
+	sed 's/^.param skew_mode = 0$$/.param skew_mode = $(if $(filter skew,$*),1,0)/' rtl/pb_sar_check.spice > $(RTL_BUILD)/check/$*/pb_sar_check.spice
+	sed 's#$$ROOT#$(CURDIR)#' benches/pb_sar_cosim.spice > $(RTL_BUILD)/check/$*/pb_sar_cosim.spice
+	cd $(RTL_BUILD)/check/$* && PDK=ihp-sg13g2 ngspice -b pb_sar_check.spice > check.log 2>&1
+	grep -E $(RTL_CHECK_FIGURES) $(RTL_BUILD)/check/$*/check.log

@@ -1,11 +1,13 @@
 #!/usr/bin/env python3
-"""Process compensation at one corner: the corner's die beside a typical die at the same supply and temperature.
+"""Process compensation: a die beside a typical die at the same supply and temperature.
 
 Each die is calibrated on transistors with pb_sar on Icarus, then its ring runs at the feed word of its own
 code. The corner's die runs once more at the typical die's feed word, which is the uncompensated case.
 With --drift the corner's die calibrates at the other end of the temperature range and keeps its code
 while it runs at the corner's temperature, as a die that warms or cools after start-up does, and the
-uncompensated run is left out.
+uncompensated run is left out. With --skew, at the typical corner, ss, ff, sf and fs dies calibrate in the
+skew mode beside a typical die in the same mode. With --mismatch one die, the sample's, calibrates in the skew
+mode and its ring runs at the feed word of each mode.
 """
 
 import argparse
@@ -86,13 +88,27 @@ def run(deck):
         raise RuntimeError(f"ngspice failed on {deck}: {match[0] if match else 'exit ' + str(result.returncode)}")
 
 
-def calibrate(name, header, netlist, folder, vdd):
-    simulate(name, header, netlist, body(ROOT / "benches/calibrate.sp", folder).replace("calibrate.dat", f"{name}.dat"), folder)
-    values, _ = calmeas.calibration(waves.read(folder / f"{name}.dat", calmeas.WANTED), vdd)
+def calibrate(name, header, netlist, folder, vdd, skew=False):
+    text = body(ROOT / "benches/calibrate.sp", folder, [("skew", int(skew))]).replace("calibrate.dat", f"{name}.dat")
+    simulate(name, header, netlist, text, folder)
+    wanted = calmeas.WANTED_SKEW if skew else calmeas.WANTED
+    values, _ = calmeas.calibration(waves.read(folder / f"{name}.dat", wanted), vdd, skew)
     return values
 
 
+# Ring runs of this command by header and word. A die whose uncompensated word equals its own would otherwise run
+# the same deck twice.
+RINGS = {}
+
+
 def ring(name, header, netlist, folder, word):
+    key = (header, str(netlist), word)
+    if key not in RINGS:
+        RINGS[key] = ring_run(name, header, netlist, folder, word)
+    return RINGS[key]
+
+
+def ring_run(name, header, netlist, folder, word):
     bits = [(f"word{bit}", (word >> bit) & 1) for bit in range(5)]
     simulate(name, header, netlist, body(ROOT / "benches/ring_run.sp", folder, bits).replace("ring_run.dat", f"{name}.dat"), folder)
     w = waves.read(folder / f"{name}.dat", ["a1", "b1", "vr", "iring"])
@@ -108,17 +124,126 @@ def at_temperature(header, temperature):
     return text
 
 
+def die_header(header, process):
+    """The typical corner's header made into a die of another process, with the passives of the locked corner of
+    that process (wcs for ss, bcs for ff) and typical ones for the skewed dies."""
+    text = typical_header(header)
+    if process == "tt":
+        return text
+    passives = {"ss": "wcs", "ff": "bcs"}.get(process, "typ")
+    text = re.sub(r"\bmos_tt\b", f"mos_{process}", text)
+    for kind in ("res", "cap", "hbt"):
+        text = re.sub(rf"\b{kind}_typ\b", f"{kind}_{passives}", text)
+    return text
+
+
+def error_pct(die, reference):
+    return (die["frequency"] / reference["frequency"] - 1) * 100
+
+
+def worst(values):
+    """The value of largest magnitude, with its sign."""
+    values = list(values)
+    if not values:
+        raise ValueError("no values to pick the worst of")
+    return max(values, key=abs)
+
+
+def skew_word(values):
+    """Feed word of the skew mode for a die's two codes, from the tables pb_sar holds."""
+    n_words, p_steps = feed_table.check_skew_tables(feed_table.SKEW_N_WORDS, feed_table.SKEW_P_STEPS)
+    return feed_table.skew_word(n_words, p_steps, values["code"], values["code_p"])
+
+
+SKEWED = ("sf", "fs")
+EXTREME = ("ss", "ff")
+# The ss and ff dies run their rings at the supply and temperature of their locked corners only, where the skew
+# mode's frequency rows judge them. Elsewhere their codes alone serve the P code's order.
+EXTREME_POINTS = {"ss": (1.08, -40.0), "ff": (1.32, 125.0)}
+
+
+def skew_mode(header, netlist, folder, vdd, n_mode=False):
+    """Every die of the skew mode beside a typical die in that mode. With n_mode the skewed dies and the typical
+    die also run at the N mode's feed word, for the record of what the skew mode mends."""
+    if os.environ["SIGNOFF_PROCESS"] != "tt":
+        raise ValueError("the skew bench runs its dies from the typical corner")
+    if "_mismatch" in header:
+        raise ValueError("the skew bench compares nominal dies")
+    dies = {process: calibrate(f"skew_{process}", die_header(header, process), netlist, folder, vdd, skew=True)
+            for process in ("tt",) + EXTREME + SKEWED}
+    point = (round(vdd, 2), float(os.environ["SIGNOFF_TEMP"]))
+    ringed = ["tt"] + [process for process in EXTREME if EXTREME_POINTS[process] == point] + list(SKEWED)
+    rings = {process: ring(f"ring_skew_{process}", die_header(header, process), netlist, folder,
+                           skew_word(dies[process])) for process in ringed}
+    typical_word = skew_word(dies["tt"])
+    uncompensated = {process: ring(f"ring_flat_{process}", die_header(header, process), netlist, folder, typical_word)
+                     for process in SKEWED}
+
+    for process, values in dies.items():
+        print(f"code_{process} = {values['code']}")
+        print(f"code_p_{process} = {values['code_p']}")
+        print(f"code_p_unquantised_{process} = {values['code_p_unquantised']:.3f}")
+    for process in ringed:
+        print(f"ring_{process}_mhz = {rings[process]['frequency'] / 1e6:.2f}")
+    errors = {process: error_pct(rings[process], rings["tt"]) for process in ringed if process != "tt"}
+    flat = {process: error_pct(uncompensated[process], rings["tt"]) for process in SKEWED}
+    for process, value in errors.items():
+        print(f"error_{process}_pct = {value:.2f}")
+    for process in SKEWED:
+        print(f"uncompensated_{process}_pct = {flat[process]:.2f}")
+    if n_mode:
+        table = feed_table.check_table(feed_table.FEED_WORDS)
+        n_rings = {process: ring(f"ring_n_{process}", die_header(header, process), netlist, folder, table[dies[process]["code"]])
+                   for process in ("tt",) + SKEWED}
+        for process in SKEWED:
+            print(f"n_mode_error_{process}_pct = {error_pct(n_rings[process], n_rings['tt']):.2f}")
+
+    gap = min(dies["tt"]["code_p"] - dies["ss"]["code_p"], dies["ff"]["code_p"] - dies["tt"]["code_p"])
+    print(f"p_order_gap = {gap}")
+    print(f"skew_error_pct = {abs(worst(errors[process] for process in SKEWED)):.2f}")
+    print(f"skew_uncomp_pct = {abs(worst(flat.values())):.2f}")
+    if corners := [errors[process] for process in EXTREME if process in errors]:
+        print(f"corner_error_pct = {abs(worst(corners)):.2f}")
+    print(f"cal_cycles = {max(values['cal_cycles'] for values in dies.values()):.2f}")
+    print(f"start_margin_cycles = {min(values['start_margin_cycles'] for values in dies.values()):.2f}")
+    print(f"start_margin_p_cycles = {min(values['start_margin_p_cycles'] for values in dies.values()):.2f}")
+
+
+def mismatch(header, netlist, folder, vdd):
+    """One sample's die in the skew mode, its N code, P code and the ring at the feed word of each mode. The ring
+    runs leave out the detector, so their devices draw their own mismatch from the sample's seed."""
+    values = calibrate("die", header, netlist, folder, vdd, skew=True)
+    n_word = feed_table.check_table(feed_table.FEED_WORDS)[values["code"]]
+    word = skew_word(values)
+    n_ring = ring("ring_n", header, netlist, folder, n_word)
+    skew_ring = ring("ring_skew", header, netlist, folder, word)
+    for name in ("code", "code_unquantised", "code_p", "code_p_unquantised"):
+        print(f"{name} = {values[name]:.4g}")
+    print(f"feed_word = {n_word}")
+    print(f"feed_word_skew = {word}")
+    print(f"ring_mhz = {n_ring['frequency'] / 1e6:.3f}")
+    print(f"ring_skew_mhz = {skew_ring['frequency'] / 1e6:.3f}")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    parser.add_argument("--drift", action="store_true", help="calibrate the die at the opposite end of -40 to 125 C")
+    mode = parser.add_mutually_exclusive_group()
+    mode.add_argument("--drift", action="store_true", help="calibrate the die at the opposite end of -40 to 125 C")
+    mode.add_argument("--skew", action="store_true", help="ss, ff, sf and fs dies in the skew mode beside a typical die")
+    mode.add_argument("--mismatch", action="store_true", help="the sample's die in the skew mode, rings at both modes' words")
+    parser.add_argument("--n-mode", action="store_true", help="with --skew, also the N mode's rings of the skewed dies")
     arguments = parser.parse_args()
     folder = Path(os.environ["SIGNOFF_DIR"])
     netlist = Path(os.environ["SIGNOFF_NETLIST"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     process = os.environ["SIGNOFF_PROCESS"]
+    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    if arguments.skew:
+        return skew_mode(header, netlist, folder, vdd, arguments.n_mode)
+    if arguments.mismatch:
+        return mismatch(header, netlist, folder, vdd)
     if process not in ("ss", "ff"):
         raise ValueError(f"comp compares an ss or ff die with a typical one, not {process}")
-    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
     typical = typical_header(header)
 
     temperature = float(os.environ["SIGNOFF_TEMP"])

@@ -71,14 +71,17 @@ def main(argv=None):
             raise BenchError(f"{design} not found")
         bench, bench_messages = run_bench("tb_pb_sar", design, build)
         reset, reset_messages = run_bench("tb_pb_sar_reset", design, build)
-        if "failures" not in bench or "failures" not in reset or "unknown_outputs" not in reset:
+        if not {"checks", "failures"} <= bench.keys() or not {"failures", "unknown_outputs"} <= reset.keys():
             raise BenchError("a bench ended without printing its figures")
+        if bench["checks"] == 0:
+            raise BenchError("tb_pb_sar made no check")
     except BenchError as error:
         print(f"logic_bench: {error}", file=sys.stderr)
         return 1
 
     for message in bench_messages + reset_messages:
         print(message, file=sys.stderr)
+    print(f"checks = {bench['checks']}")
     print(f"failures = {bench['failures'] + reset['failures']}")
     print(f"unknown_outputs = {reset['unknown_outputs']}")
     return 0

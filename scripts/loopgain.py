@@ -43,7 +43,8 @@ def margins(frequency, gain):
 
     The margin is folded into -180 to 180 degrees. A loop whose phase leads its DC value at the crossing
     (a right-half-plane pole, as from a Miller capacitor on the wrong node) then reads as a negative margin
-    instead of one above 180 degrees."""
+    instead of one above 180 degrees. A lag of more than 360 degrees at the crossing, as in an uncompensated
+    loop of many poles, stays a margin below -180 degrees rather than folding back near 180."""
     magnitude = np.abs(gain)
     below = np.nonzero(magnitude < 1)[0]
     if magnitude[0] <= 1:
@@ -57,7 +58,7 @@ def margins(frequency, gain):
     x0, x1 = np.log10(frequency[k - 1]), np.log10(frequency[k])
     crossing = 10 ** (x0 + share * (x1 - x0))
     margin = 180 + np.degrees(phase[k - 1] + share * (phase[k] - phase[k - 1]))
-    return crossing, (margin + 180) % 360 - 180
+    return crossing, margin if margin < -180 else (margin + 180) % 360 - 180
 
 
 def main():

@@ -5,6 +5,12 @@ The blocks are simulated on transistors at the corner: the sense device alone ov
 into a compare node held at VMID, pb_dac at its single-bit words, pb_load with a current injected into CMP_P,
 and pb_cmp's threshold on a slow ramp. The model's parameters follow from those runs, the model runs pb_sar's
 search in ngspice, and its code is compared with the code of a full calibration on transistors.
+
+With --skew the P detector is fitted as well: MSP alone over VSG and VSD, and pb_pdet's copy into the compare
+node at VMID, which gives k_P and the offsets of its two loops. The model then runs the P search, and its P
+code is compared with the P code of a skew-mode calibration on transistors. pb_pdet comes from the simulated
+netlist, or from its schematic where the netlist holds none, as pb_top includes it then. Without either, MSP is
+taken from the psense bench and k_P and the offsets keep the values of P_DEFAULTS.
 """
 
 import argparse
@@ -49,6 +55,15 @@ SENSE_POINTS = 9
 # Parameters of the model that the block runs set; every other one keeps its default in the Verilog-A source
 FITTED = ["tnom", "ispec", "vt0", "slope", "dibl", "opamp_offset", "ratio", "iref", "unit_error",
           "bit_error0", "bit_error1", "bit_error2", "bit_error3", "bit_error4", "r_load", "vmid_ratio", "r_mid", "offset"]
+FITTED_P = ["ispec_p", "vt0_p", "slope_p", "dibl_p", "source_offset", "drain_offset", "ratio_p"]
+
+# The P sense law's names in the model, and k_P (pb_pdet's one copy unit beside nine pass units) and the loop
+# offsets while no pb_pdet is simulated
+P_NAMES = {"ispec": "ispec_p", "vt0": "vt0_p", "slope": "slope_p", "dibl": "dibl_p", "vt_tc": "vt_tc_p",
+           "mobility_exponent": "mobility_exponent_p", "vt_shift": "vt_shift_p", "sense_error": "sense_error_p"}
+P_DEFAULTS = {"source_offset": 0.0, "drain_offset": 0.0, "ratio_p": 1 / 9}
+P_SENSE_BENCH = BENCHES / "psense.sp"
+P_SCHEMATIC = ROOT / "spice" / "pb_pdet.spice"
 
 
 class ModelBenchError(ValueError):
@@ -97,6 +112,22 @@ def sense_law(vgs, vds, temperature_c, parameters):
     forward = softplus((vgs - vt) / (2 * p["slope"] * ut))
     reverse = softplus((vgs - vt - p["slope"] * vds) / (2 * p["slope"] * ut))
     return p["ispec"] * ratio ** (2 - p["mobility_exponent"]) * (forward ** 2 - reverse ** 2) * (1 + p["sense_error"])
+
+
+def p_law(parameters):
+    """The P sense law's parameters under the N law's names, for sense_law."""
+    return {"tnom": parameters["tnom"]} | {name: parameters[p_name] for name, p_name in P_NAMES.items() if p_name in parameters}
+
+
+def p_names(parameters):
+    """The N law's names of a sense fit renamed to the P law's."""
+    return {P_NAMES.get(name, name): value for name, value in parameters.items()}
+
+
+def p_bias(parameters, vref_g=VREF_G, vref_d=VREF_D):
+    """VSG and VSD of MSP with the loops' offsets, as the model takes them."""
+    source_gate = vref_g + parameters["source_offset"]
+    return source_gate, source_gate - vref_d - parameters["drain_offset"]
 
 
 def fit_sense(rows, temperature_c, tnom=None):
@@ -289,6 +320,29 @@ def sense_device(netlist):
     return f".subckt model_sense_device d g s b\nxdevice d g s b {device.model} {device.sizes}\n.ends model_sense_device\n"
 
 
+def has_pdet(netlist_text):
+    return "pb_pdet" in subcircuits(netlist_text)
+
+
+def p_sense_device(netlist_text, bench_text):
+    """MSP as a subcircuit of its own: the widest PMOS of pb_pdet with its gate at VSS and its n-well on a side,
+    or, where the netlist holds no pb_pdet, the device of the psense bench."""
+    cells = subcircuits(netlist_text)
+    if "pb_pdet" in cells:
+        found = [device for device in select(cells["pb_pdet"], "P sense devices", model="sg13_lv_pmos", gate="VSS")
+                 if device.bulk in device.sides]
+        if not found:
+            raise ModelBenchError("pb_pdet holds no PMOS with its gate at VSS and its n-well on a side")
+        device = max(found, key=lambda device: device.width)
+    else:
+        text = bench_text.split("\n", 1)[1]
+        found = subcircuits(f".subckt bench\n{text}\n.ends\n")["bench"]
+        if len(found) != 1 or found[0].model != "sg13_lv_pmos":
+            raise ModelBenchError("the psense bench holds no single PMOS")
+        device = found[0]
+    return f".subckt model_psense_device d g s b\nxdevice d g s b {device.model} {device.sizes}\n.ends model_psense_device\n"
+
+
 # Load, copy and DAC
 
 def load_parameters(rows, vdd):
@@ -465,8 +519,9 @@ def model_card(parameters):
     return ".model detector pb_detector " + " ".join(f"{name}={value:.10g}" for name, value in parameters.items())
 
 
-def search_deck(parameters, vdd, temperature_c, samples=None):
-    """A deck that runs pb_sar's search on the model, once or once for each sample's changed parameters."""
+def search_deck(parameters, vdd, temperature_c, samples=None, p_search=False):
+    """A deck that runs pb_sar's search on the model, once or once for each sample's changed parameters. With
+    p_search the P detector feeds the compare node."""
     half = vdd / 2
     lines = [
         "* pb_sar search on the detector model",
@@ -477,10 +532,12 @@ def search_deck(parameters, vdd, temperature_c, samples=None):
         "rg g_source vref_g 1k",
         f"vd d_source 0 {VREF_D:g}",
         "rd d_source vref_d 1k",
+        f"vpdet pdet_source 0 {vdd if p_search else 0:g}",
+        "rpdet pdet_source en_pdet 1k",
     ]
     for bit in range(BITS):
         lines += [f"vb{bit} b{bit}_source 0 0", f"rb{bit} b{bit}_source b{bit} 1k"]
-    lines += ["ndetector vdd 0 vref_g vref_d b4 b3 b2 b1 b0 cmp_p vmid cmp detector", "",
+    lines += ["ndetector vdd 0 vref_g vref_d b4 b3 b2 b1 b0 cmp_p vmid cmp en_pdet detector", "",
               ".control", f"pre_osdi {MODEL.name}", "set num_threads=1"]
 
     # One altermod a parameter, since ngspice applies only the first assignment of an altermod line to an OSDI
@@ -504,14 +561,14 @@ def search_deck(parameters, vdd, temperature_c, samples=None):
     return "\n".join(lines)
 
 
-def run_search(folder, name, parameters, vdd, temperature_c, samples=None):
+def run_search(folder, name, parameters, vdd, temperature_c, samples=None, p_search=False):
     if not MODEL.exists():
         raise ModelBenchError(f"{MODEL.relative_to(ROOT)} is not built (make model)")
     link = folder / MODEL.name
     link.unlink(missing_ok=True)
     link.symlink_to(MODEL)
     deck = folder / f"{name}.sp"
-    deck.write_text(search_deck(parameters, vdd, temperature_c, samples))
+    deck.write_text(search_deck(parameters, vdd, temperature_c, samples, p_search))
     comp.run(deck)
     return search(points((folder / f"{name}.log").read_text(), "model_trial", 1 + 1 + BITS + 2), vdd)
 
@@ -534,16 +591,44 @@ def render(deck, folder, values=None):
     return text
 
 
-def simulate(name, header, netlist, folder, values=None):
+def simulate(name, header, netlist, folder, values=None, includes=()):
     deck = folder / f"{name}.sp"
-    deck.write_text(f"* {name}\n{header}\n.include {netlist}\n{render(BENCHES / (name + '.sp'), folder, values)}\n.end\n")
+    extra = "".join(f".include {path}\n" for path in includes)
+    deck.write_text(f"* {name}\n{header}\n.include {netlist}\n{extra}{render(BENCHES / (name + '.sp'), folder, values)}\n.end\n")
     comp.run(deck)
     return (folder / f"{name}.log").read_text()
 
 
-def blocks(header, netlist, folder, vdd, temperature_c):
+def p_blocks(header, netlist, folder, temperature_c, vmid):
+    """The P detector's parameters at the header's corner and temperature: the sense law from MSP alone, and k_P
+    and the loops' offsets from pb_pdet's copy into the compare node at VMID where the netlist holds pb_pdet."""
+    text, includes = Path(netlist).read_text(), ()
+    if not has_pdet(text):
+        text, includes = (P_SCHEMATIC.read_text(), (P_SCHEMATIC,)) if P_SCHEMATIC.exists() else ("", ())
+    (folder / "psense_device.spice").write_text(p_sense_device(text, P_SENSE_BENCH.read_text()))
+    rows = points(simulate("model_psense", header, netlist, folder), "psense_point", 3)
+    if len(rows) != SENSE_POINTS:
+        raise ModelBenchError(f"expected {SENSE_POINTS} P sense points, got {len(rows)}")
+    sense, fit_error = fit_sense(rows, temperature_c)
+    parameters = p_names(sense)
+    operating = {"p_sense_fit_error": fit_error, "copy_p": None, "p_nodes": None}
+    if not has_pdet(text):
+        return parameters | P_DEFAULTS, operating
+
+    log = simulate("model_pcore", header, netlist, folder, {"vhold": vmid}, includes)
+    copy = float(points(log, "pcore_copy", 1)[0, 0])
+    nodes = dict(zip(["vref_g", "vref_d", "s_p", "d_p", "vdd", "icopy"], map(float, points(log, "pcore_nodes", 6)[0])))
+    if copy <= 0:
+        raise ModelBenchError("the P copy current is not positive, so its sign is swapped")
+    offsets = {"source_offset": nodes["s_p"] - nodes["vref_g"], "drain_offset": nodes["d_p"] - nodes["vref_d"]}
+    law = p_law({"tnom": temperature_c} | parameters)
+    sense_at = float(sense_law(*p_bias(offsets, nodes["vref_g"], nodes["vref_d"]), temperature_c, law))
+    return parameters | offsets | {"ratio_p": copy / sense_at}, operating | {"copy_p": copy, "p_nodes": nodes}
+
+
+def blocks(header, netlist, folder, vdd, temperature_c, skew=False):
     """The model's parameters at the header's corner, supply and temperature, and the operating points that the
-    mismatch record needs."""
+    mismatch record needs. With skew, the P detector's too."""
     load = load_parameters(points(simulate("model_load", header, netlist, folder), "load_point", 3), vdd)
     vmid = load["vmid_ratio"] * vdd
 
@@ -579,10 +664,16 @@ def blocks(header, netlist, folder, vdd, temperature_c):
         "dac_nodes": dict(zip(["vdd", "nbias", "iref", "iset", "mid", "n0", "out"], map(float, dac_nodes[0, 1:]))),
         "comparator": comparator,
     }
-    missing = [name for name in FITTED if name not in parameters]
+    names = FITTED
+    if skew:
+        p_parameters, p_operating = p_blocks(header, netlist, folder, temperature_c, vmid)
+        parameters |= p_parameters
+        operating |= p_operating
+        names = FITTED + FITTED_P
+    missing = [name for name in names if name not in parameters]
     if missing:
         raise ModelBenchError(f"no value for {', '.join(missing)}")
-    return {name: float(parameters[name]) for name in FITTED}, operating
+    return {name: float(parameters[name]) for name in names}, operating
 
 
 def mismatch(header, netlist, folder, operating):
@@ -614,6 +705,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--blocks", action="store_true", help="only the block runs and the model's parameters")
     parser.add_argument("--mismatch", action="store_true", help="with --blocks, also the devices and sensitivities for the mismatch record")
+    parser.add_argument("--skew", action="store_true", help="the P detector too, against a skew-mode calibration")
     arguments = parser.parse_args()
     folder = Path(os.environ["SIGNOFF_DIR"])
     netlist = Path(os.environ["SIGNOFF_NETLIST"])
@@ -621,7 +713,7 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     temperature = float(os.environ["SIGNOFF_TEMP"])
 
-    parameters, operating = blocks(header, netlist, folder, vdd, temperature)
+    parameters, operating = blocks(header, netlist, folder, vdd, temperature, arguments.skew)
     record = {"process": os.environ["SIGNOFF_PROCESS"], "vdd": vdd, "temp_c": temperature, "parameters": parameters, "operating": operating}
     if arguments.mismatch:
         record |= mismatch(header, netlist, folder, operating)
@@ -635,18 +727,34 @@ def main():
     print(f"r_load_kohm = {parameters['r_load'] / 1e3:.3f}")
     print(f"vmid_v = {parameters['vmid_ratio'] * vdd:.4f}")
     print(f"cmp_offset_mv = {parameters['offset'] * 1e3:.3f}")
+    if arguments.skew:
+        print(f"sense_p_ua = {float(sense_law(*p_bias(parameters), temperature, p_law(parameters))) * 1e6:.3f}")
+        print(f"sense_p_fit_error_pct = {operating['p_sense_fit_error'] * 100:.3f}")
+        print(f"copy_ratio_p = {parameters['ratio_p']:.5f}")
+        print(f"source_offset_mv = {parameters['source_offset'] * 1e3:.3f}")
+        print(f"drain_offset_mv = {parameters['drain_offset'] * 1e3:.3f}")
     if arguments.blocks:
         return 0
 
     code, trials = run_search(folder, "model_search", parameters, vdd, temperature)[0]
     model_unquantised = unquantised(trials, code)
-    transistor = comp.calibrate("transistor", header, netlist, folder, vdd)
+    options = {"skew": True} if arguments.skew else {}
+    transistor = comp.calibrate("transistor", header, netlist, folder, vdd, **options)
     print(f"model_code = {code}")
     print(f"transistor_code = {transistor['code']}")
     print(f"model_code_unquantised = {model_unquantised:.3f}")
     print(f"transistor_code_unquantised = {transistor['code_unquantised']:.3f}")
     print(f"unquantised_error_lsb = {model_unquantised - transistor['code_unquantised']:.3f}")
     print(f"code_error_lsb = {abs(code - transistor['code'])}")
+    if arguments.skew:
+        code_p, trials_p = run_search(folder, "model_search_p", parameters, vdd, temperature, p_search=True)[0]
+        model_p_unquantised = unquantised(trials_p, code_p)
+        print(f"model_code_p = {code_p}")
+        print(f"transistor_code_p = {transistor['code_p']}")
+        print(f"model_code_p_unquantised = {model_p_unquantised:.3f}")
+        print(f"transistor_code_p_unquantised = {transistor['code_p_unquantised']:.3f}")
+        print(f"unquantised_p_error_lsb = {model_p_unquantised - transistor['code_p_unquantised']:.3f}")
+        print(f"code_p_error_lsb = {abs(code_p - transistor['code_p'])}")
     return 0
 
 

@@ -1,40 +1,75 @@
 #!/usr/bin/env python3
-"""Sense device current over process and temperature, from the sense bench."""
+"""Sense device current over process and temperature, from the sense bench (MS) or the psense bench (MSP).
+
+The signoff corners give ss, tt and ff. The skewed processes sf and fs are not corners of the configuration, so
+the bench runs there under a header of our own with the kit's MOS library at that process, as the ring
+characterisation does.
+"""
 
 import argparse
 import csv
+import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
 
+ROOT = Path(__file__).resolve().parent.parent
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+MODELS = PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/models"
+
 CORNERS = {"tt": "tt", "ss_cold": "ss", "ff_hot": "ff"}
+SKEWED = ("sf", "fs")
+PROCESSES = ("ss", "tt", "ff", "sf", "fs")
 TEMPERATURES = (-40, 27, 125)
-LINE = re.compile(r"^sense (\S+) temp=(\S+): is_ua=(\S+)\s*$")
+
+# Bench, its figure, the CSV record and the RST table (the P record has none)
+BENCHES = {
+    "sense": ("is_ua", "doc/sense_current.csv", "doc/sense_current.rst"),
+    "psense": ("isp_ua", "doc/psense_current.csv", None),
+}
+LINE = re.compile(r"^(\w+) (\S+) temp=(\S+): (\w+)=(\S+)\s*$")
+PRINTED = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$", re.M)
+
+HEADER = """\
+* {bench} at {process}, {temperature} C
+.lib {models}/cornerMOSlv.lib mos_{process}
+.option method=gear reltol=1e-4 klu
+.temp {temperature}
+"""
 
 
-def parse(text):
-    """{(process, temperature): current in uA} from the lines that signoff sim prints for the sense bench."""
+def parse(text, bench="sense", processes=("ss", "tt", "ff")):
+    """{(process, temperature): current in uA} from the lines that signoff sim prints for the bench, and from
+    the same lines written for the skewed runs."""
+    figure = BENCHES[bench][0]
     found = {}
     for line in text.splitlines():
         match = LINE.match(line.strip())
-        if not match:
+        if not match or match[1] != bench:
             continue
-        corner, temperature, value = match.groups()
-        if corner not in CORNERS:
+        _, corner, temperature, name, value = match.groups()
+        if name != figure:
+            raise ValueError(f"expected {figure}, not {name}, in: {line}")
+        if corner in CORNERS:
+            process = CORNERS[corner]
+        elif corner in SKEWED:
+            process = corner
+        else:
             raise ValueError(f"unknown corner {corner!r} in: {line}")
         current = float(value)
         if not 0 < current < 10000:
             raise ValueError(f"implausible current in: {line}")
-        found[(CORNERS[corner], round(float(temperature)))] = current
-    wanted = {(process, temperature) for process in CORNERS.values() for temperature in TEMPERATURES}
+        found[(process, round(float(temperature)))] = current
+    wanted = {(process, temperature) for process in processes for temperature in TEMPERATURES}
     if missing := sorted(wanted - found.keys()):
-        raise ValueError(f"no sense current for {missing}")
-    return found
+        raise ValueError(f"no {bench} current for {missing}")
+    return {key: found[key] for key in sorted(wanted)}
 
 
 def table(currents):
-    """An RST table, process down and temperature across."""
+    """An RST table of the signoff corners' processes, process down and temperature across."""
     rule = "=======  " + "  ".join(["========"] * len(TEMPERATURES))
     head = "Process  " + "  ".join(f"{temperature:>5d} C " for temperature in TEMPERATURES)
     rows = [f"{process:<7}  " + "  ".join(f"{currents[(process, temperature)]:8.1f}" for temperature in TEMPERATURES)
@@ -42,10 +77,11 @@ def table(currents):
     return "\n".join([rule, head, rule, *rows, rule]) + "\n"
 
 
-def run(config):
+def run_signoff(config, bench, work):
     text = ""
     for corner in CORNERS:
-        command = ["signoff", "sim", config, "sense", "--corner", corner, "--at", "temp=" + ",".join(map(str, TEMPERATURES))]
+        command = ["signoff", "sim", config, bench, "--corner", corner, "--at",
+                   "temp=" + ",".join(map(str, TEMPERATURES)), "-j", "1", "--out", str(work / f"{bench}_{corner}")]
         result = subprocess.run(command, capture_output=True, text=True)
         if result.returncode:
             raise RuntimeError(f"{' '.join(command)} failed:\n{result.stdout}{result.stderr}")
@@ -53,24 +89,59 @@ def run(config):
     return text
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--config", default="signoff/pbias.toml")
-    parser.add_argument("--csv", default="doc/sense_current.csv")
-    parser.add_argument("--table", default="doc/sense_current.rst")
-    parser.add_argument("--log", help="parse this saved output instead of running the bench")
-    arguments = parser.parse_args()
-    currents = parse(Path(arguments.log).read_text() if arguments.log else run(arguments.config))
-    with open(arguments.csv, "w", newline="") as handle:
-        handle.write("# Generated by scripts/sense_sweep.py from the sense bench (schematic, signoff sim)\n")
-        writer = csv.writer(handle)
-        writer.writerow(["process", "temp_c", "is_ua"])
+def run_skewed(bench, process, temperature, work):
+    """One op run at a skewed process, printed as signoff sim prints its lines."""
+    folder = work / f"{bench}_{process}_{temperature}"
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
+    deck_body = (ROOT / "benches" / f"{bench}.sp").read_text().split("\n", 1)[1]
+    header = HEADER.format(bench=bench, process=process, temperature=temperature, models=MODELS)
+    (folder / "run.sp").write_text(header + deck_body)
+    environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(PDK_ROOT))
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, env=environment)
+    (folder / "run.log").write_text(result.stdout + result.stderr)
+    figure = BENCHES[bench][0]
+    values = [value for name, value in PRINTED.findall(result.stdout) if name == figure]
+    if result.returncode or len(values) != 1:
+        raise RuntimeError(f"ngspice failed on {folder / 'run.sp'}, see run.log")
+    return f"{bench} {process} temp={temperature}: {figure}={float(values[0]):g}\n"
+
+
+def write_csv(path, bench, currents):
+    with open(path, "w", newline="") as handle:
+        handle.write(f"# Generated by scripts/sense_sweep.py from the {bench} bench (schematic, signoff sim; "
+                     f"sf and fs under a header of our own)\n")
+        writer = csv.writer(handle, lineterminator="\n")
+        writer.writerow(["process", "temp_c", BENCHES[bench][0]])
         for (process, temperature), current in sorted(currents.items()):
             writer.writerow([process, temperature, f"{current:.2f}"])
-    Path(arguments.table).write_text(
-        ".. Generated by scripts/sense_sweep.py from the sense bench (schematic, signoff sim)\n\n" + table(currents))
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("--bench", choices=sorted(BENCHES), default="sense")
+    parser.add_argument("--config", default="signoff/pbias.toml")
+    parser.add_argument("--csv", help="record (default: the bench's record in doc/)")
+    parser.add_argument("--table", help="RST table (default: the bench's, where it has one)")
+    parser.add_argument("--work", default=str(ROOT / "build/sense_sweep"))
+    parser.add_argument("--log", help="parse this saved output instead of running the bench")
+    arguments = parser.parse_args()
+    _, record, rst = BENCHES[arguments.bench]
+    work = Path(arguments.work)
+    if arguments.log:
+        text = Path(arguments.log).read_text()
+    else:
+        text = run_signoff(arguments.config, arguments.bench, work)
+        text += "".join(run_skewed(arguments.bench, process, temperature, work)
+                        for process in SKEWED for temperature in TEMPERATURES)
+        (work / f"{arguments.bench}.log").write_text(text)
+    currents = parse(text, arguments.bench, PROCESSES)
+    write_csv(arguments.csv or ROOT / record, arguments.bench, currents)
+    if arguments.table or rst:
+        Path(arguments.table or ROOT / rst).write_text(
+            ".. Generated by scripts/sense_sweep.py from the sense bench (schematic, signoff sim)\n\n" + table(currents))
     span = max(currents.values()) / min(currents.values())
-    print(f"is_span = {span:.2f}")
+    print(f"{BENCHES[arguments.bench][0][:-3]}_span = {span:.2f}")
 
 
 if __name__ == "__main__":

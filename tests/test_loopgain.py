@@ -89,3 +89,12 @@ def test_latched_loop_prints_its_gains_and_no_margin(tmp_path, monkeypatch, caps
     assert "opamp_gain_db = -12.13" in printed
     assert "loop_gain_db = -46.02" in printed
     assert "pm_deg" not in printed
+
+
+def test_lag_beyond_a_full_turn_stays_negative():
+    # five coincident poles at 1 MHz under a gain of 1000: the lag at the crossing passes 360 degrees
+    loop = 1000.0 / (1 + 1j * np.logspace(0, 9, 181) / 1e6) ** 5
+    crossing, degrees = loopgain.margins(np.logspace(0, 9, 181), loop)
+    expected = 180 - 5 * np.degrees(np.arctan(crossing / 1e6))
+    assert expected < -180
+    assert degrees == pytest.approx(expected, abs=1)

@@ -190,3 +190,57 @@ def test_search_rejects_a_short_sample():
 def test_unquantised_rejects_rising_compare_node():
     with pytest.raises(ModelBenchError, match="rises with the DAC word"):
         model_bench.unquantised([(12, -1e-3), (13, 0.0), (14, 1e-3)], 13)
+
+
+# P detector
+
+P_LAW = {"tnom": 27.0, "ispec_p": 7.9e-6, "vt0_p": 0.42, "slope_p": 1.05, "dibl_p": 0.084}
+PDET = """\
+.subckt pb_pdet VDD VSS VREF_G VREF_D NBIAS PBIAS PBIASB EN ENB OUT
+XPASS S_P PG VDD VDD sg13_lv_pmos w=8u l=0.13u ng=4 as=1p ad=1p ps=5u pd=5u
+XMSP D_P VSS S_P S_P sg13_lv_pmos w=12u l=0.13u ng=12 as=2.58p ad=2.28p ps=19.2u pd=16.6u
+XREST PG EN VDD VDD sg13_lv_pmos w=1u l=0.13u as=1p ad=1p ps=5u pd=5u
+.ends pb_pdet
+"""
+
+
+def test_p_law_renames_and_round_trips():
+    law = model_bench.p_law(P_LAW)
+    assert law == {"tnom": 27.0, "ispec": 7.9e-6, "vt0": 0.42, "slope": 1.05, "dibl": 0.084}
+    assert model_bench.p_names({"ispec": 1.0, "vt_tc": -1e-3}) == {"ispec_p": 1.0, "vt_tc_p": -1e-3}
+
+
+def test_p_bias_takes_both_offsets_with_their_signs():
+    vsg, vsd = model_bench.p_bias({"source_offset": 2e-3, "drain_offset": -1e-3})
+    assert vsg == pytest.approx(0.602, abs=1e-12)
+    assert vsd == pytest.approx(0.303, abs=1e-12)
+
+
+def test_p_sense_fit_recovers_the_law():
+    rows = sense_rows(model_bench.p_law(P_LAW))
+    fitted, error = model_bench.fit_sense(rows, 27.0)
+    assert error < 1e-6
+    assert model_bench.p_names(fitted)["vt0_p"] == pytest.approx(0.42, rel=1e-3)
+
+
+def test_p_sense_device_from_pb_pdet_or_the_bench():
+    device = model_bench.p_sense_device(PDET, "title\nxmsp d g s s sg13_lv_pmos w=1u l=0.13u\n")
+    assert "xdevice d g s b sg13_lv_pmos w=12u l=0.13u ng=12" in device
+    bench = model_bench.p_sense_device("* no P detector\n", (model_bench.BENCHES / "psense.sp").read_text())
+    assert "sg13_lv_pmos w=12u l=0.13u ng=12 as=2.58p" in bench
+    assert model_bench.has_pdet(PDET) and not model_bench.has_pdet("* no P detector\n")
+
+
+def test_p_sense_device_fails_without_msp():
+    with pytest.raises(ModelBenchError, match="P sense devices"):
+        model_bench.p_sense_device(PDET.replace("XMSP D_P VSS", "XMSP D_P PG"), "")
+    with pytest.raises(ModelBenchError, match="n-well"):
+        model_bench.p_sense_device(PDET.replace("XMSP D_P VSS S_P S_P", "XMSP D_P VSS S_P VDD"), "")
+    with pytest.raises(ModelBenchError, match="single PMOS"):
+        model_bench.p_sense_device("", "title\nxmsp d g s s sg13_lv_nmos w=1u l=0.13u\n")
+
+
+def test_search_deck_selects_the_detector():
+    law = LAW | P_LAW | model_bench.P_DEFAULTS
+    assert "vpdet pdet_source 0 1.2" in model_bench.search_deck(law, VDD, 27.0, p_search=True)
+    assert "vpdet pdet_source 0 0\n" in model_bench.search_deck(law, VDD, 27.0)

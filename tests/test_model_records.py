@@ -1,6 +1,7 @@
 import numpy as np
 import pytest
 
+import model_bench
 import model_montecarlo
 import model_temperature
 
@@ -105,3 +106,61 @@ def test_write_section_replaces_only_its_own_section(tmp_path):
                                 ".. two begins; made by make two\n\nkept\n\n.. two ends\n")
     with pytest.raises(ValueError, match="no section three"):
         model_records.write_section("three", "new", path)
+
+
+# Skew mode
+
+def test_skew_errors_take_their_own_feed():
+    rows = [{"process": "tt", "temp_c": -40, "feed_ua": 100.0, "skew_feed_ua": 100.0},
+            {"process": "fs", "temp_c": -40, "feed_ua": 50.0, "skew_feed_ua": 100.0}]
+    rows = model_temperature.frequency_errors(model_temperature.frequency_errors(rows, RING), RING, "skew_feed_ua", "skew_error_pct")
+    assert rows[1]["freq_error_pct"] == pytest.approx(100 * (220 / 300 - 1))
+    assert rows[1]["skew_error_pct"] == pytest.approx(100 * (330 / 300 - 1))
+
+
+def test_p_order_faults_read_the_p_code():
+    rows = [{"process": process, "temp_c": temperature, "code": 5, "code_p": code_p}
+            for temperature in model_temperature.TEMPERATURES for process, code_p in (("ss", 3), ("tt", 8), ("ff", 14))]
+    assert model_temperature.order_faults(rows, "code_p") == []
+    assert len(model_temperature.order_faults(rows)) == len(model_temperature.TEMPERATURES)
+
+
+def test_unknown_source_of_skew_tables_fails():
+    with pytest.raises(ValueError, match="unknown source"):
+        model_temperature.skew_lists("nokit")
+
+
+def p_records(tmp_path, copies):
+    """Block records of one process at the three temperatures, with MSP's points from a known law."""
+    law = {"tnom": 27.0, "ispec": 8e-6, "vt0": 0.42, "slope": 1.05, "dibl": 0.08, "vt_tc": -1e-3, "mobility_exponent": 1.4}
+    records = []
+    for temperature, copy in zip(model_temperature.BLOCK_TEMPERATURES, copies):
+        folder = tmp_path / str(temperature)
+        folder.mkdir()
+        lines = []
+        for vsg, vsd in [(0.55, 0.3), (0.6, 0.3), (0.65, 0.3), (0.6, 0.2), (0.6, 0.25), (0.6, 0.35), (0.6, 0.4)]:
+            lines.append(f"psense_point {vsg} {vsd} {float(model_bench.sense_law(vsg, vsd, temperature, law)):.10g}")
+        (folder / "model_psense.log").write_text("\n".join(lines) + "\n")
+        nodes = {"vref_g": 0.6, "vref_d": 0.3, "s_p": 0.601, "d_p": 0.3, "vdd": 1.2, "icopy": 0.5}
+        sense = float(model_bench.sense_law(0.601, 0.301, temperature, law))
+        records.append({"temp_c": temperature, "folder": str(folder),
+                        "operating": {"copy_p": None if copy is None else copy * sense, "p_nodes": nodes}})
+    return records, {"source_offset": 1e-3, "drain_offset": 0.0}
+
+
+def test_p_temperature_model_known_ratio(tmp_path):
+    records, nominal = p_records(tmp_path, [0.11, 0.1, 0.09])
+    parameters, error = model_temperature.p_temperature_model(records, nominal)
+    assert error < 1e-4
+    assert parameters["ratio_p"] == pytest.approx(0.1, rel=1e-3)
+    assert parameters["ratio_p_tc1"] < 0
+    assert parameters["vt_tc_p"] == pytest.approx(-1e-3, rel=1e-2)
+
+
+def test_p_temperature_model_without_pdet_and_half_simulated(tmp_path):
+    records, nominal = p_records(tmp_path, [None, None, None])
+    parameters, _ = model_temperature.p_temperature_model(records, nominal)
+    assert parameters["ratio_p"] == model_bench.P_DEFAULTS["ratio_p"] and parameters["ratio_p_tc1"] == 0
+    records[1]["operating"]["copy_p"] = 1e-5
+    with pytest.raises(ValueError, match="some temperatures"):
+        model_temperature.p_temperature_model(records, nominal)

@@ -12,13 +12,25 @@ CONVERTER = ROOT / "scripts" / "netlist_spice.py"
 NETLIST = ROOT / "build" / "rtl" / "pb_sar_cells.spice"
 
 sys.path.insert(0, str(ROOT / "scripts"))
+import feed_table  # noqa: E402
 import netlist_spice  # noqa: E402
 
-PORTS = ("VDD VSS clk pg cmp en_det dac4 dac3 dac2 dac1 dac0 feed4 feed3 feed2 feed1 feed0 "
-         "code4 code3 code2 code1 code0 done ring_en")
-# Two synchroniser flops, count, dac, code, feed, done and ring_en. Yosys merges the feed flop of any bit that
-# the feed table holds constant with done, which leaves 24 with the fitted table (feed4 is always 1).
-FLOPS = 24
+PORTS = ("VDD VSS clk pg skew cmp en_cal en_det en_pbias en_pdet dac4 dac3 dac2 dac1 dac0 "
+         "feed4 feed3 feed2 feed1 feed0 code4 code3 code2 code1 code0 codep4 codep3 codep2 codep1 codep0 "
+         "done ring_en")
+
+
+def held_feed_bits():
+    """Feed bits that both modes' tables hold at one value for every code."""
+    words = set(feed_table.FEED_WORDS)
+    words |= {feed_table.skew_word(feed_table.SKEW_N_WORDS, feed_table.SKEW_P_STEPS, code, codep)
+              for code in range(32) for codep in range(32)}
+    return sum(1 for bit in range(5) if len({(word >> bit) & 1 for word in words}) == 1)
+
+
+# Two synchronisers of two flops, count, four enables, dac, code, codep, feed, done and ring_en. Yosys merges
+# the feed flop of any bit that every table entry holds at 1 with done, and drops one held at 0.
+FLOPS = 2 * 2 + 5 + 4 + 5 + 5 + 5 + 5 + 1 + 1 - held_feed_bits()
 
 
 def convert(source, output, *options):

@@ -16,8 +16,8 @@ set_timing_derate -late 1.05
 # Drivers
 # The chip's clock distribution ends in a buf_4.
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [get_ports clk]
-# CMP comes through pb_top's buf_1 after the SR latch, and power-good from a logic gate of the same size.
-set_driving_cell -lib_cell sg13g2_buf_1 -pin X [get_ports {cmp pg}]
+# CMP comes through pb_top's buf_1 after the SR latch, and power-good and SKEW from logic gates of the same size.
+set_driving_cell -lib_cell sg13g2_buf_1 -pin X [get_ports {cmp pg skew}]
 
 # Loads
 # Each output drives one or two inputs of pb_top's buf_1, inv_1 and nor2_1 cells (up to 5.3 fF) and about 100 um of wire.
@@ -37,6 +37,12 @@ set_input_delay -clock clk 0 [get_ports pg]
 set_max_delay 10 -ignore_clock_latency -from [get_ports pg]
 set_false_path -hold -from [get_ports pg]
 
+# Skew mode pin
+# SKEW is asynchronous too and only feeds its own two-flop synchroniser, so it takes the same bound.
+set_input_delay -clock clk 0 [get_ports skew]
+set_max_delay 10 -ignore_clock_latency -from [get_ports skew]
+set_false_path -hold -from [get_ports skew]
+
 # Outputs
 # Every analog input takes a level and none samples on an edge, so each output's minimum delay is 0.
 
@@ -46,21 +52,21 @@ set_false_path -hold -from [get_ports pg]
 set_output_delay -clock clk -clock_fall -max 25 [get_ports {dac[*]}]
 set_output_delay -clock clk -clock_fall -min 0 [get_ports {dac[*]}]
 
-# Detector enable
-# EN_DET gates the comparator clock, which rises as CLK falls, so it must settle within half a cycle to avoid a
-# runt clock pulse.
-set_output_delay -clock clk -clock_fall -max 25 [get_ports en_det]
-set_output_delay -clock clk -clock_fall -min 0 [get_ports en_det]
+# Enables
+# EN_CAL and the detector enables gate the comparator clock and its bias, and the comparator clock rises as CLK
+# falls, so each must settle within half a cycle to avoid a runt clock pulse.
+set_output_delay -clock clk -clock_fall -max 25 [get_ports {en_cal en_det en_pbias en_pdet}]
+set_output_delay -clock clk -clock_fall -min 0 [get_ports {en_cal en_det en_pbias en_pdet}]
 
 # Feed word and DONE
 # pb_feed must carry the word's current before RING_EN releases the ring at the next falling edge.
 set_output_delay -clock clk -clock_fall -max 25 [get_ports {feed[*] done}]
 set_output_delay -clock clk -clock_fall -min 0 [get_ports {feed[*] done}]
 
-# Code
-# A status word for the chip's logic in the same clock domain, which gets half the period for its own path.
-set_output_delay -clock clk -max 50 [get_ports {code[*]}]
-set_output_delay -clock clk -min 0 [get_ports {code[*]}]
+# Codes
+# Status words for the chip's logic in the same clock domain, which gets half the period for its own path.
+set_output_delay -clock clk -max 50 [get_ports {code[*] codep[*]}]
+set_output_delay -clock clk -min 0 [get_ports {code[*] codep[*]}]
 
 # Ring release
 # RING_EN leaves on the falling edge and only releases the ring's start hold, so the next rising edge bounds it.
