@@ -47,7 +47,6 @@ set num_threads=1
 set wr_vecnames
 set wr_singlescale
 save v(a1) v(b1) v(ifeed) i(vring)
-option trtol=1
 * A relative tolerance of 1e-3 halves the run. It moved the frequency by 0.45% at tt, the same way for the
 * corner's die and the typical die that it is compared with.
 option reltol=1e-3

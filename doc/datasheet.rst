@@ -14,6 +14,11 @@ gets less current and a weak die more, so the ring's frequency stays within 12% 
 supply and temperature. Between calibrations the code is held, and only the feed mirror and the clock-gated
 logic draw current.
 
+With the SKEW pin high, pbias also measures the PMOS. After the NMOS search a second detector holds a
+minimum-length sg13_lv PMOS at a VSG of 0.6 V and a VSD of 0.3 V from the same two references, a second search finds
+its 5-bit code, and the feed is taken from both codes. A die whose NMOS is fast and PMOS slow (fs), or the
+reverse (sf), is then fed for its ring's real speed rather than for its NMOS alone.
+
 The IP is the analog top level pb_top and its logic pb_sar, joined as in benches/top.sp. The ring itself is the
 integrator's. Every analog device is sg13_lv MOS, rsil or cap_cmim, and pb_sar is synthesised into the kit's
 standard cells.
@@ -34,10 +39,12 @@ PG             input      CMOS, asynchronous            power-good, a rising edg
 IFEED          output     50 to 150 uA, sourced         ring supply current into a ring node of 0.44 to 0.76 V
 RING_EN        output     CMOS                          releases the ring's start hold half a cycle after DONE
 DONE           output     CMOS                          high while the code is held and the feed is on
-CODE[4:0]      output     CMOS                          process code, valid while DONE is high
+CODE[4:0]      output     CMOS                          NMOS process code, valid while DONE is high
+SKEW           input      CMOS, asynchronous            high selects the skew mode, read at each rise of power-good
+CODEP[4:0]     output     CMOS                          PMOS process code in the skew mode, valid while DONE is high
 =============  =========  ============================  ===============================================================
 
-EN_DET, DAC[4:0], FEED[4:0] and CMP run between pb_sar and pb_top inside the IP.
+EN_CAL, EN_DET, EN_PBIAS, EN_PDET, DAC[4:0], FEED[4:0] and CMP run between pb_sar and pb_top inside the IP.
 
 Operating conditions
 --------------------
@@ -47,7 +54,7 @@ Parameter                        Range                 Note
 ===============================  ====================  ===============================================================
 Supply VDD                       1.08 to 1.32 V
 Junction temperature             -40 to 125 C
-Process                          ss, tt, ff            sf and fs are described under Known limits
+Process                          ss, tt, ff, sf, fs    sf and fs need the skew mode (SKEW high)
 IREF                             100 uA                the benches deliver it through a PMOS mirror
 IREF source compliance           0.29 V below VDD      the pin sits at up to 0.79 V at ss, 125 C and 1.08 V
 VREF_G, VREF_D source            1 kohm                as in every bench
@@ -82,13 +89,41 @@ Cycle      Event
 =========  ===================================================================================
 
 The calibration takes 20 cycles, 2 us at 10 MHz, from power-good to the held code. Once DONE is set, the kit's
-clock-gate cell stops the clock of every flop, so the logic holds its outputs without switching.
+clock-gate cell stops the clock of every flop, so the logic holds its outputs without switching. EN_CAL, which
+powers pb_load, pb_cmp and the DAC's steering, rises and falls with EN_DET in this mode.
+
+In the skew mode the N search runs as above, with the P detector's amplifier bias (EN_PBIAS) already on, so
+that the second search does not wait for it. As CODE loads, pb_core powers down and the P detector starts, while
+EN_CAL keeps the compare load and the comparator running. The P detector gets the same 12 settle cycles.
+
+=========  ===================================================================================
+Cycle      Event in the skew mode
+=========  ===================================================================================
+2          EN_CAL, EN_DET and EN_PBIAS rise, the N detector starts, trial word 10000
+14 to 18   N bit trials
+19         CODE loaded, EN_DET falls and EN_PDET rises, trial word 10000
+19 to 31   settling of the P detector, 12 cycles
+31 to 35   P bit trials
+36         CODEP loaded with the last decision
+37         DONE rises, FEED loaded from both tables, EN_CAL, EN_PBIAS and EN_PDET fall
+37.5       RING_EN rises on the falling edge, the ring starts
+=========  ===================================================================================
+
+SKEW passes a two-flop synchroniser like power-good and is read once, as EN_DET rises at cycle 2. A change of
+the pin during or after a calibration acts at the next rise of power-good. The feed word of the skew mode is the
+sum of two 32-entry tables, one of CODE and one of CODEP, clipped to 0 to 31. Both follow a weak power law of
+their code, fitted to the ring characterisation at ss, tt, ff, sf and fs from -40 to 125 C
+(``scripts/feed_fit.py --skew``).
 
 A low level on power-good resets pb_sar at once. EN_DET, DONE, FEED and CODE clear, pb_feed turns every leg off
 and IFEED stops, while RING_EN holds the ring stopped. The next rise of power-good runs a fresh calibration. A
 drop of one cycle in the middle of a search gave the same code on restart at ss_cold and ff_hot
 (doc/startup_records.rst, extracted core). The code is not refreshed while power-good stays high, so a die that
 warms or cools after calibration keeps its code. The row frequency_after_drift covers that case.
+
+Power-good should rise once the supply has settled. The kit-cell netlist of pb_sar resets on the level of
+power-good, while the co-simulation model of the RTL used in the calibration benches resets on its edge. With
+power-good raised at 60% of the supply ramp that model never leaves its unknown state, where the cells do.
 
 Electrical characteristics
 --------------------------

@@ -168,6 +168,25 @@ bench then reads 65.7 to 79.5 degrees at every corner, supply and temperature en
 folding cascodes into triode. Fix: VCN from a cascode replica on a triode device, which keeps the folding nodes
 0.17 to 0.28 V above VSS.
 
+**Drain amplifier gain of 48.5 to 61 dB.** The first folded cascode met its phase margin everywhere but gave
+only 48.5 to 61.3 dB, because the NMOS side limits it (gm/gds of 20 to 50 in this kit) and its NBIAS-gated
+folding sinks ran at about 7 uA a square and needed 0.27 V at 125 C, more than sat under the sink gate. Longer
+folding sinks (2u/8u) made it worse. A common-source booster then held each folding node at its own VGS, which
+moved from 0.28 V at ss and -40 C to 0.07 V at ff and 125 C and pushed the sinks into triode when hot, and a
+booster on the output side alone left the two folding nodes 40 to 60 mV apart and a drain error of 2 to 4 mV.
+Fix: folding sinks from a diode of their own at a quarter of the density, in weak inversion, and a differential
+booster on each folding cascode that holds its node at VCX, the small VDS of the cascode bias. The gain is now
+66.8 to 78.5 dB with 69.8 to 78.2 degrees of margin, and the booster loops keep 69 to 76 degrees (a scratch run,
+no bench covers them).
+
+**Booster loops with 19 to 28 degrees of margin.** A 1u/2u folding cascode raised the main loop's margin by 12
+degrees, but the folding node's impedance then peaked near 80 MHz inside the booster loops. Fix: a 2u/2u cascode,
+a smaller booster mirror and 20 fF on each cascode gate.
+
+**Sink-gate pull-down leaked the gain away.** A longer pull-down (0.3u/1u) lowered the gain by 3.7 dB at ff and
+125 C, because in this kit the short device has the higher threshold and leaks 1.3 nA against 14 nA. Fix: two
+minimum-length devices in series.
+
 **Source amplifier offset of 2.3 mV.** Halving the first-stage tail left the second stage at the wrong current
 ratio to the load, a systematic offset. Fix: the second stage sized to 16 times the load's current density.
 
@@ -186,6 +205,11 @@ margin below -180 degrees is kept as it is, in the one margin function that both
 the fit had placed the table's steps on the code boundaries of those three temperatures. Fix: the fit
 interpolates the sense currents (a parabola in temperature) and the ring frequency onto a 5 C grid and fits
 there, which gave 2.93% on the grid.
+
+**Placeholder skew tables hid a wrong table.** While the skew lists repeated the N table, a pb_sar that fed the
+skew mode from the N table passed the logic bench. Fix: a test compiles the generated function in Icarus and
+compares all 1,024 code pairs with the Python sum on unequal tables that reach both clips. With the fitted tables
+the logic bench itself finds that slip (130 failures).
 
 **Model temperature sweep collided with itself.** The N and P model searches of one point shared a run folder
 and replaced each other's link to the compiled model. Fix: a folder for each search.

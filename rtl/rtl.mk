@@ -36,7 +36,7 @@ rtl-logic-netlist: $(RTL_BUILD)/pb_sar_synth.v
 rtl-test: $(RTL_BUILD)/pb_sar_cells.spice
 	$(PYTHON) -m pytest -q tests/test_synth.py tests/test_feed_table.py
 
-# Transistor-level cells beside the d_cosim RTL, once in each mode, about six and ten minutes of one ngspice thread
+# Transistor-level cells beside the d_cosim RTL, once in each mode, about 14 and 24 minutes of one ngspice thread
 RTL_CHECK_FIGURES := '^(skew_mode|logic_idd|en_|done_|ring_en_|cycles_|dac_settle|code_|codep_|feed_)[a-z_]* = '
 
 rtl-check: rtl-check-n rtl-check-skew

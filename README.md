@@ -4,8 +4,9 @@ pbias is a self-calibrating process bias generator in IHP SG13G2 for the ring-VC
 power-good it measures the on-current of a minimum-length sg13_lv NMOS by regulated-drain detection, turns that
 current into a 5-bit process code with a successive-approximation search, powers the detector down and feeds
 the ring with a current that falls as the code rises. A strong die gets less current and a weak die more, so
-the ring's frequency stays close to that of a typical die at the same supply and temperature. Every device is
-sg13_lv MOS, rsil or cap_cmim, and the logic is synthesised into the kit's standard cells.
+the ring's frequency stays close to that of a typical die at the same supply and temperature. In the skew mode
+(SKEW high) it measures a minimum-length PMOS as well and feeds the ring from both codes, so that dies whose
+NMOS and PMOS are skewed (sf, fs) are corrected too. Every device is sg13_lv MOS, rsil or cap_cmim, and the logic is synthesised into the kit's standard cells.
 
 ```
  VREF_G 0.6 V ─┐                       IREF 100 uA
@@ -13,12 +14,18 @@ sg13_lv MOS, rsil or cap_cmim, and the logic is synthesised into the kit's stand
         ┌──────┴─────── pb_core ──────┐    │   ┌ pb_bias ┐  NBIAS, VCASN (the IREF pin), PFEED, PCASF
         │ MS (12u/0.13u) ─ MC cascode │    └──►│         ├──────────────────────────────┐
         │ pb_opamp holds X at 0.3 V   │        └─────────┘                              │
-        │ PMOS mirror, k = 1/16 ─► ICOPY ──┐                                            │
+        │ PMOS mirror, k = 1/16 ─► ICOPY ──┐   EN_DET                                   │
+        └─────────────────────────────┘    │                                            │
+        ┌────────────── pb_pdet ──────┐    │   EN_PDET, EN_PBIAS (skew mode)            │
+        │ MSP (12u/0.13u), gate at VSS│    │                                            │
+        │ source loop: S_P at 0.6 V   │    │                                            │
+        │ drain loop: D_P at 0.3 V    │    │                                            │
+        │ pass copy, k = 1/9 ─► ICOPY ─────┤                                            │
         └─────────────────────────────┘    │  CMP_P  ┌ pb_load ┐ R_L 11 k to VMID        │
                      pb_dac (31 units) ◄───┴─────────┤         ├──► pb_cmp (preamp + StrongARM + SR) ─► CMP
-                          ▲ DAC[4:0]                 └─────────┘          ▲ CLKC        │
-   CLK 10 MHz ─► pb_sar (SystemVerilog) ◄── PG  ◄─────────────────────────┘◄────────────┘
-                          │ FEED[4:0], DONE, RING_EN
+                          ▲ DAC[4:0]                 └─────────┘          ▲ CLKC        │   EN_CAL
+   CLK 10 MHz ─► pb_sar (SystemVerilog) ◄── PG, SKEW ◄────────────────────┘◄────────────┘
+                          │ FEED[4:0], DONE, RING_EN, CODE[4:0], CODEP[4:0]
                           ▼
                 pb_feed (cascoded PMOS, 52 to 142 uA) ─► IFEED ─► ring load (bench)
 ```
@@ -35,6 +42,17 @@ settle, so the trials fall on cycles 14 to 18 and the calibration takes 20 cycle
 the detector is powered down, the feed word is loaded from a 32-entry table of the code and DONE enables
 pb_feed. RING_EN releases the ring's start hold half a cycle later.
 
+With the SKEW pin high, pbias runs a second search after the first. As CODE loads, pb_core powers down and
+pb_pdet starts: a minimum-length PMOS MSP (12u/0.13u) has its gate at VSS, a source loop holds its source at
+VREF_G through a cascoded PMOS pass device and a drain loop holds its drain at VREF_D through an NMOS sink, so it
+carries its on-current at a VSG of 0.6 V and a VSD of 0.3 V. A cascoded copy of the pass device sources one
+ninth of it into CMP_P, and the same DAC, load and comparator find the P code. pb_load, pb_cmp and the DAC's
+steering stay on through both searches (EN_CAL), and the P detector's amplifiers are biased from the start of the
+N search (EN_PBIAS), so the P trials fall on cycles 31 to 35 and DONE rises at cycle 37. The feed word is then the
+sum of two fitted 32-entry tables, one of each code, clipped to 0 to 31. SKEW passes the power-good
+synchroniser and is read at cycle 2, so a change acts at the next rise of power-good. With SKEW low nothing
+differs from the sequence above.
+
 The current-fed ring moves only about 7% with process at a fixed current, so the feed table is a weak power law
 of the code (142 uA at code 0 down to 102 uA at code 31), fitted by scripts/feed_fit.py to the recorded ring
 characterisation in doc/ring_frequency.csv.
@@ -49,16 +67,19 @@ devices by scripts/merge_fingers.py), and signoff/pb_core.toml runs DRC, LVS and
 
 | Block | File | Content |
 |---|---|---|
-| pb_top | spice/pb_top.spice | analog top level, kit cells buffering the logic's signals |
+| pb_top | spice/pb_top.spice | analog top level: pb_bias, the calibration side pb_detect and the feed side pb_output |
+| pb_detect | spice/pb_detect.spice | both detectors, DAC, load and comparator with the kit cells buffering their logic signals |
+| pb_output | spice/pb_output.spice | pb_feed with the kit cells buffering DONE and the feed word |
 | pb_core | spice/pb_core.spice, layout/pb_core.py | MS, MC, pb_opamp, detector mirror, VCASP replica, power-down; drawn |
 | pb_opamp | spice/pb_opamp.spice | two-stage Miller op-amp, PMOS input pair, cascoded output stage |
+| pb_pdet | spice/pb_pdet.spice | skew mode's PMOS detector: MSP, cascoded pass device and its 1/9 copy, two-stage source-loop amplifier with an NMOS input pair in weak inversion, gain-boosted folded-cascode drain-loop amplifier with its Miller capacitor on the NMOS sink |
 | pb_bias | spice/pb_bias.spice | cascoded IREF diode, feed reference sinks |
 | pb_dac | spice/pb_dac.spice | 31 unit sinks, cascoded and steered to CMP_P or VDD |
 | pb_load | spice/pb_load.spice | R_L in rsil and the self-biased VMID generator |
 | pb_cmp | spice/pb_cmp.spice | constant-gm bias, rsil-loaded preamplifier, StrongARM, SR latch |
 | pb_feed | spice/pb_feed.spice | 52.3 uA base leg of 18 units and five binary legs of 2.90 uA units |
-| pb_sar | rtl/pb_sar.sv, flow/pb_sar/ | synchroniser, settle counter, search, feed table, clock gate; placed and routed by the kit's OpenROAD flow |
-| model | model/pb_detector.va | continuous Verilog-A model of the detector and DAC for OpenVAF |
+| pb_sar | rtl/pb_sar.sv, flow/pb_sar/ | synchronisers, settle counter, both searches, feed tables, clock gate; placed and routed by the kit's OpenROAD flow |
+| model | model/pb_detector.va | continuous Verilog-A model of both detectors and the DAC for OpenVAF |
 
 ## Results
 
