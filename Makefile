@@ -75,6 +75,7 @@ ring-characterise:
 
 feed-fit:
 	$(PYTHON) scripts/feed_fit.py
+	$(PYTHON) scripts/feed_fit.py --skew
 
 # Shortest bench of each block at the crossings of the specification's ranges
 crossings:

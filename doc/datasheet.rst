@@ -186,7 +186,9 @@ the compare-node voltage for a DAC word from the sense current's law in VGS, VDS
 ratio, the DAC's unit and bit errors, R_L, VMID and the comparator's offset. The model bench takes these from
 block runs on transistors at a corner and runs pb_sar's search on the model, and row model_agreement compares
 its code with a calibration on transistors at the same corner. At tt, ss_cold and ff_hot both give codes 7, 1
-and 17, and the unquantised codes differ by at most 0.005 LSB (model bench, extracted core).
+and 17, and the unquantised codes differ by at most 0.005 LSB (model bench, extracted core). The model also holds
+the P detector (MSP's law, the copy ratio and the two loops' offsets), and row model_p_agreement compares its P
+code with a skew-mode calibration: both give 8, 2 and 22, within 0.009 LSB unquantised.
 
 For the sweep, the blocks ran at -40, 27 and 125 C for each of ss, tt, ff, sf and fs at 1.2 V, and the model ran
 the search every 5 C from -40 to 125 C (doc/model_records.rst, ``make model-temperature``). The codes of ss, tt
@@ -199,6 +201,33 @@ feed and frequency error at every point.
 .. image:: model_code_temperature.png
 
 .. image:: model_frequency_error.png
+
+Skew mode
+---------
+
+The skew mode was run on transistors with an sf and an fs die, each calibrated beside a typical die in the same
+mode at both supply ends and at -40, 27 and 125 C (skew bench, extracted core and the P detector's schematic).
+The table gives the frequency error of each die's ring against the typical die's, in the skew mode, with the N
+mode's tables, and with the typical die's feed word (uncompensated). The N-mode column comes from the record
+bench skew_n_mode (``signoff sim signoff/pbias.toml skew_n_mode --corner tt --at vdd=1.08,1.32 --at
+temp=-40,27,125``), which runs the same calibrations as the skew bench and gives the same skew-mode figures.
+
+==========  =======  ==================  ==================  ==================  ======================
+Temp (C)    VDD (V)  sf, skew / N (%)    fs, skew / N (%)    uncompensated (%)   Codes N, P: tt/sf/fs
+==========  =======  ==================  ==================  ==================  ======================
+-40         1.08     -0.56 / 1.11        -0.09 / -5.30       -0.56, -1.73        4, 6 / 3, 9 / 6, 4
+-40         1.32     -0.45 / 1.18        1.59 / -5.33        -0.45, -1.70        4, 6 / 3, 9 / 6, 3
+27          1.08     -0.73 / 2.75        -1.58 / -3.50       -0.73, -1.58        7, 9 / 5, 12 / 9, 6
+27          1.32     -0.62 / 2.84        -1.60 / -3.51       -0.62, -1.60        7, 8 / 5, 12 / 9, 6
+125         1.08     -1.68 / -0.04       -0.38 / -3.98       -1.68, -0.38        11, 14 / 8, 18 / 14, 10
+125         1.32     -1.46 / 0.19        -0.50 / -4.09       -1.46, -0.50        11, 13 / 8, 18 / 14, 10
+==========  =======  ==================  ==================  ==================  ======================
+
+The worst skew-mode error is 1.68%, against 5.33% with the N mode's tables, and the sf die's feed word equals the
+typical die's at every point, so its compensated and uncompensated errors agree. The P codes of ss, tt and ff are
+distinct and in order at every point (row p_code_order), from 2 at ss and -40 C to 22 at ff and 125 C. On the
+model's 5 C sweep at 1.2 V the skew mode's worst error is 2.90% at ss, 1.59% at ff, 4.30% at sf (-5 C) and
+2.08% at fs, against 7.58% at fs in the N mode (doc/model_records.rst).
 
 Mismatch
 --------
@@ -218,6 +247,12 @@ Code 3-sigma (LSB)                  1.47                    1.51                
 Unquantised code sigma (LSB)        0.336                   0.365                   0.321 to 0.365
 ==================================  ======================  ======================  ======================
 
+With the skew mode the mismatch bench calibrates each sample in that mode and runs its ring at both modes' feed
+words. The sign-off's draw then gave a code sigma of 0.571 LSB (unquantised 0.420), a P code sigma of 0.504 LSB
+(unquantised 0.293), and a ring frequency sigma of 1.68% of the mean in the N mode and 1.05% in the skew mode
+(rows frequency_mismatch and frequency_mismatch_skew, 3 sigma 5.0% and 3.1%). Adding the P detector changed the
+order of the devices and so the draw, and the table below is of the N-mode bench before it.
+
 The transistor figures are those of the sign-off's draw and of seeds 7, 11 and 23 (30 samples each, extracted
 core, ``signoff sim signoff/pbias.toml mismatch --corner tt --seed N``), pooled in the last column, where the
 unquantised figure gives the range of the four draws. The model's sigma lies inside both transistor intervals,
@@ -229,7 +264,8 @@ LSB of the unquantised sigma on the model.
 Logic
 -----
 
-pb_sar is 153 cells of the kit's library, 24 of them flip-flops, in 2,442 um2 after the flow. It passes its
+pb_sar is 216 cells of the kit's library after synthesis, 34 of them flip-flops, and 295 cells in 4,082 um2
+after the flow. It passes its
 self-checking bench and a reset test in Icarus, and goes through the kit's stock OpenROAD flow with no route
 violation and positive setup and hold slack at the slow and fast Liberty corners with a 5% derate (doc/flow.rst,
 ``make flow``). The rows logic_bench, logic_reset and the three flow rows in the table above give the figures.
@@ -246,10 +282,11 @@ schematic in LVS (signoff/pb_core.toml). The other blocks are schematics with es
 Known limits
 ------------
 
-**Skewed process.** The detector senses the NMOS alone. A die whose NMOS is fast and PMOS slow (fs) reads as
-fast and is fed too little, and sf is the mirror case. On the model's sweep the ring at fs runs up to 7.58% slow
-of a typical die (at -10 C) and at sf up to 4.15% fast, inside the 12% limit, but these are not sign-off corners
-and no transistor calibration was run there.
+**Skewed process in the N mode.** With SKEW low the detector senses the NMOS alone. A die whose NMOS is fast
+and PMOS slow (fs) then reads as fast and is fed too little, and sf is the mirror case. On transistors the
+calibrated ring at fs runs 3.5 to 5.3% slow of a typical die over 1.08 to 1.32 V and -40 to 125 C (the
+skew_n_mode record, schematic P detector and extracted core), inside the 12% limit. The skew mode removes most of
+that error (see Skew mode below).
 
 **Feed sink at ff and 125 C.** The feed reference sink of pb_bias carries 3.5% more than IREF/8 at ff and 125
 C, and the feed runs that much high at every word there. Three attempts did not find the cause

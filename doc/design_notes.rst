@@ -206,6 +206,18 @@ the fit had placed the table's steps on the code boundaries of those three tempe
 interpolates the sense currents (a parabola in temperature) and the ring frequency onto a 5 C grid and fits
 there, which gave 2.93% on the grid.
 
+**Top bench stopped at ss, -40 C and 1.08 V.** With pb_pdet in pb_top, the top bench's Newton iteration failed
+80 ns after power-good ('timestep too small' at node VDD), although the same deck ran at tt and ff_hot and with
+pb_pdet left out. Holding every inner node of the P detector's amplifiers at a rail while off, a smaller maximum
+step, trapezoidal integration, a lower abstol and a higher gmin each still failed at the same instant. Fix: a
+relative tolerance of 5e-4 in the top bench in place of 1e-3. The holds were kept, since they leave no amplifier
+node on leakage alone.
+
+**Ring runs at a tight truncation tolerance.** The ring runs of comp, drift, skew and mismatch kept trtol at 1,
+which the calibration decks need only because their XSPICE devices force it. At ss and -40 C a ring run took
+38 s of CPU. Fix: the default trtol of 7, which halved the run. The ring moved by 0.58% and the die's error
+against a typical die by 0.2% (0.25% to 0.06%, and 6.70% to 6.60% uncompensated, at ss, -40 C and 1.08 V).
+
 **Placeholder skew tables hid a wrong table.** While the skew lists repeated the N table, a pb_sar that fed the
 skew mode from the N table passed the logic bench. Fix: a test compiles the generated function in Icarus and
 compares all 1,024 code pairs with the Python sum on unequal tables that reach both clips. With the fitted tables

@@ -12,7 +12,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-LONG = ("mismatch", "comp", "drift", "top")
+LONG = ("mismatch", "comp", "skew", "top_skew", "drift", "top")
 
 
 def load(path):

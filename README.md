@@ -96,32 +96,53 @@ block its schematic, and "schematic" that the bench holds no pb_core.
 <!-- results table begins; made by make datasheet-table -->
 | Row | Limit | tt | ss_cold | ff_hot | Source | Bench |
 |---|---|---|---|---|---|---|
-| function_typical | 50 to 150 uA | 121.8 |  |  | extracted core | top |
-| function_corners | 50 to 150 uA | 121.8 | 139 | 112.4 | extracted core | top |
+| function_typical | 50 to 150 uA | 121.6 |  |  | extracted core | top |
+| function_corners | 50 to 150 uA | 121.6 | 138.5 | 112.4 | extracted core | top |
 | opamp_gain | at least 60 dB | 75.46 | 73.33 | 76.5 | extracted core | loop |
 | loop_phase_margin | at least 55 deg | 78.41 | 81.33 | 75.11 | extracted core | loop |
 | feed_supply | at most 3 % | 0.5634 | 0.5608 | 0.6617 | schematic | feed |
 | code_order | at least 1 LSB |  | 3 | 5 | extracted core | comp |
-| code_mismatch | at most 0.667 LSB | 0.504 |  |  | extracted core | mismatch |
+| code_mismatch | at most 0.667 LSB | 0.5713 |  |  | extracted core | mismatch |
 | calibration_cycles | at most 40 cycles | 20.3 | 20.31 | 20.3 | extracted core | top |
 | startup | at least 1 cycles | 11 | 11 | 9 | extracted core | top |
-| frequency_spread | at most 12 % |  | 4.09 | 3.37 | extracted core | comp |
-| frequency_spread_stretch | at most 8 % |  | 4.09 | 3.37 | extracted core | comp |
-| frequency_spread_uncompensated | printed |  | 6.42 to 9.04 | 7.5 to 9.14 | extracted core | comp |
-| supply_calibrating | at most 400 uA | 314 |  |  | extracted core | top |
-| supply_running | at most 40 uA | 15.24 |  |  | extracted core | top |
+| frequency_spread | at most 12 % |  | 3.95 | 3.25 | extracted core | comp |
+| frequency_spread_stretch | at most 8 % |  | 3.95 | 3.25 | extracted core | comp |
+| frequency_spread_uncompensated | printed |  | 6.3 to 8.8 | 7.32 to 8.8 | extracted core | comp |
+| supply_calibrating | at most 400 uA | 316.9 |  |  | extracted core | top |
+| supply_running | at most 40 uA | 15.41 |  |  | extracted core | top |
 | model_agreement | at most 1 LSB | 0 | 0 | 0 | model against the extracted core | model |
 | logic_bench | at most 0 | 0 |  |  | RTL | logic |
 | logic_reset | at most 0 | 0 |  |  | RTL | logic |
-| flow_setup_slack | at least 0 ns | 8.806 |  |  | routed flow | flow |
-| flow_hold_slack | at least 0 ns | 0.0967 |  |  | routed flow | flow |
+| flow_setup_slack | at least 0 ns | 8.655 |  |  | routed flow | flow |
+| flow_hold_slack | at least 0 ns | 0.0995 |  |  | routed flow | flow |
 | flow_route_violations | at most 0 | 0 |  |  | routed flow | flow |
-| frequency_after_drift | at most 12 % |  | 10.02 | 10.65 | extracted core | drift |
+| frequency_after_drift | at most 12 % |  | 9.86 | 10.2 | extracted core | drift |
 | comparator_decisions | at most 0 | 0 | 0 | 0 | schematic | cmp |
 | feed_range | 50 to 150 uA | 52.28 to 143.7 | 50.36 to 139.1 | 53.36 to 148.7 | schematic | feed |
 | copy_compliance | at least 0.1 V |  |  | 0.2687 | extracted core | headroom |
 | ring_start_equal_sides | at least 2 periods | 3 | 3 | 4 | schematic | ring_start |
 | dac_step | at most 0.5 LSB | 0.0002607 | 0.00123 | 0.0001467 | schematic | dac |
+| p_source_gain | at least 60 dB | 67.5 | 66.22 | 68.42 | schematic | ploop |
+| p_source_phase_margin | at least 55 deg | 69.99 | 74.75 | 65.54 | schematic | ploop |
+| p_drain_gain | at least 60 dB | 69.91 | 70.91 | 66.79 | schematic | ploop |
+| p_drain_phase_margin | at least 55 deg | 72.11 | 72.62 | 69.78 | schematic | ploop |
+| p_code_order | at least 1 LSB | 4 |  |  | extracted core | skew |
+| p_code_mismatch | at most 0.667 LSB | 0.504 |  |  | extracted core | mismatch |
+| skew_frequency_spread | at most 8 % | 1.68 |  |  | extracted core | skew |
+| skew_frequency_spread_stretch | at most 4 % | 1.68 |  |  | extracted core | skew |
+| skew_frequency_spread_uncompensated | printed | 1.46 to 1.73 |  |  | extracted core | skew |
+| skew_frequency_ss_cold | at most 12 % | 3.39 |  |  | extracted core | skew |
+| skew_frequency_ff_hot | at most 12 % | 3.1 |  |  | extracted core | skew |
+| skew_calibration_cycles | at most 40 cycles | 37.3 |  |  | extracted core | skew |
+| skew_startup | at least 1 cycles | 9 |  |  | extracted core | skew |
+| skew_startup_p | at least 1 cycles | 7 |  |  | extracted core | skew |
+| skew_supply_n_search | at most 400 uA | 341.3 |  |  | extracted core | top_skew |
+| skew_supply_p_search | at most 400 uA | 271.9 |  |  | extracted core | top_skew |
+| skew_supply_running | at most 40 uA | 15.43 |  |  | extracted core | top_skew |
+| skew_top_cycles | at most 40 cycles | 37.3 |  |  | extracted core | top_skew |
+| frequency_mismatch | at most 0.02 | 0.01676 |  |  | extracted core | mismatch |
+| frequency_mismatch_skew | at most 0.02 | 0.01045 |  |  | extracted core | mismatch |
+| model_p_agreement | at most 1 LSB | 0 | 0 | 0 | model against the extracted core | model |
 | copy_current | 2 to 40 uA | 11.11 | 3.049 | 28.19 | extracted core | core_sense |
 | lub_violations | at most 0 | 0 |  |  | drawn layout | rules |
 | wide_metal_spacing | at most 0 | 0 |  |  | drawn layout | rules |
@@ -134,29 +155,47 @@ wide-metal spacing rules finds no violation. The straps on MS's source and drain
 0.22 ohm across the fingers (layout/pb_core.py prints them).
 
 The sense current at VGS 0.6 V and VDS 0.3 V spans 48.7 uA (ss, -40 C) to 449.9 uA (ff, 125 C), 9.2 times,
-and is 177.4 uA at tt and 27 C (doc/sense_current.rst, sense bench). Beside CI's draw the mismatch bench gave a
-code sigma of 0.547, 0.521 and 0.498 LSB (unquantised 0.323, 0.330 and 0.321) with seeds 7, 11 and 23
-(`signoff sim signoff/pbias.toml mismatch --corner tt --seed N`), with every sample simulated. Seed 7 holds the
-sample that stopped the first landed design. The supply current at ff_hot is given for information only, since
-the limit applies at typical.
+and is 177.4 uA at tt and 27 C (doc/sense_current.rst, sense bench). The P detector's MSP carries 31.8 uA (ss,
+-40 C) to 324.6 uA (ff, 125 C), 125.5 uA at tt and 27 C (doc/psense_current.csv, psense bench), and its copy
+is one ninth of that. The supply current at ff_hot is given for information only, since the limit applies at
+typical.
 
-The Verilog-A model found the same code as the transistors at every corner: 7 at tt, 1 at ss_cold and 17 at
-ff_hot, with the unquantised codes within 0.005 LSB (model bench). On the model, the code's mismatch sigma from
-4,200 samples at tt is 0.491 LSB, with a 95% interval of 0.480 to 0.501 LSB, and the worst frequency error over
--40 to 125 C is 3.03% among ss, tt and ff and 7.58% at fs (doc/model_records.rst). pb_sar routes with no
-violation through the kit's OpenROAD flow, with a worst setup slack of 8.806 ns and a worst hold slack of
-0.097 ns over the slow and fast corners (doc/flow.rst). The datasheet, doc/datasheet.rst, gives the rest.
+In the skew mode the P loops keep at least 66.2 dB of amplifier gain and 65.5 degrees of phase margin at every
+corner, both temperature ends and both supplies (ploop bench, schematic P detector), the drain loop crossing over
+3.6 to 4.7 times higher than the source loop. The sf and fs dies' rings land within 1.68% of a typical die's at
+1.08 and 1.32 V and -40, 27 and 125 C, where the N mode's tables leave fs up to 5.33% slow (skew bench, and the
+record bench skew_n_mode for the N-mode figures; the datasheet has each point). A skew-mode calibration takes
+37.3 cycles, and at tt the supply draws 341.3 uA in the N search (the P amplifiers' bias included), 271.9 uA in
+the P search and 15.4 uA after it (top_skew bench, pb_sar as kit cells). With SKEW low every locked row holds.
 
-The four planted faults are caught: a small Miller capacitor in the op-amp fails loop_phase_margin, one unit too
-many in bit 4 of the DAC fails dac_step, a code register loaded before the last decision fails logic_bench, and
-an open copy source in the drawn core fails LVS.
+The mismatch bench calibrates each of its 30 samples in the skew mode, whose N search is the N mode's, and runs
+the sample's ring at the feed word of each mode. CI's draw gave a code sigma of 0.571 LSB (unquantised 0.420), a
+P code sigma of 0.504 LSB (unquantised 0.293), and a ring frequency sigma of 1.68% of its mean in the N mode
+and 1.05% in the skew mode, so 3 sigma is 5.0% and 3.1% against the 6% the frequency rows allow. Every skew-mode
+sample got feed word 27, so its spread is that of the feed mirror and the ring. The ring runs leave the detectors
+out and draw their own mismatch from the sample's seed, so pb_bias, which both runs hold, gets two independent
+draws. Before the skew mode, the N-mode mismatch bench gave code sigmas of 0.547, 0.521 and 0.498 LSB with seeds
+7, 11 and 23.
 
-That `.ci/run` took 791 s of wall time and 5,152 s of CPU (user and system) on 8 cores. The benches of the
-sign-off took 5,097 s of CPU in all when run one by one, of which comp 1,853 s, mismatch 1,440 s, top 718 s,
-drift 548 s and model 176 s (doc/bench_cpu.csv, `make bench-cpu`). `make flow` itself takes under 100 s of CPU
-(doc/flow.rst), and the flow bench only reads its results. In `make bench-cpu` the top run at ff_hot exits
-non-zero, because `signoff sim` there also judges supply_calibrating, whose limit applies at tt alone. Its CPU
-time is recorded all the same.
+The Verilog-A model now holds both detectors. It found the same N and P codes as the transistors at every
+corner: N codes 7, 1 and 17 and P codes 8, 2 and 22 at tt, ss_cold and ff_hot (model bench). On the model, the
+code's mismatch sigma from 4,200 samples at tt is 0.491 LSB, with a 95% interval of 0.480 to 0.501 LSB. Over
+-40 to 125 C at 1.2 V the worst frequency error is 3.03% among ss, tt and ff and 7.58% at fs in the N mode, and
+2.90% at ss, 1.59% at ff, 4.30% at sf and 2.08% at fs in the skew mode (doc/model_records.rst). pb_sar routes
+with no violation through the kit's OpenROAD flow, with a worst setup slack of 8.655 ns and a worst hold slack
+of 0.0995 ns over the slow and fast corners (doc/flow.rst). The datasheet, doc/datasheet.rst, gives the rest.
+
+The five planted faults are caught: a small Miller capacitor in the op-amp fails loop_phase_margin, one unit too
+many in bit 4 of the DAC fails dac_step, the P detector's drain-loop Miller capacitor left out fails
+p_drain_phase_margin, a code register loaded before the last decision fails logic_bench, and an open copy source
+in the drawn core fails LVS.
+
+That `.ci/run` took 1,907 s of wall time and 9,848 s of CPU (user and system) on 8 cores, above the project's
+30-minute aim and 2-hour CPU budget, which stays open in signoff/pending (ci_run_cost). The top bench now
+simulates 216 kit cells of pb_sar at a relative tolerance of 5e-4, and the skew, top_skew and skew-mode mismatch
+runs are new. doc/bench_cpu.csv (`make bench-cpu`) gives every bench's CPU at every corner and, in per_top_tt,
+its ratio to the top bench at tt, which compares one machine with another better than seconds do.
+`make flow` itself takes about 130 s of CPU (doc/flow.rst), and the flow bench only reads its results.
 
 ## Use
 
@@ -179,7 +218,7 @@ sign-off of signoff/pbias.toml, and `signoff run signoff/pb_core.toml` that of t
 times one whole-circuit run and `make bench-cpu` every bench at every corner. `make sense-sweep`,
 `make ring-characterise`, `make feed-fit`, `make crossings`, `make startup-records`, `make linearity`,
 `make cmp-noise`, `make model-temperature`, `make model-montecarlo` and `make layout-png` remake the records in
-doc/, `make plots` the datasheet's plots from them, and `make datasheet-table` the results tables of the
+doc/, `make plots` the datasheet's plots from them (it installs matplotlib first, which nothing else needs), and `make datasheet-table` the results tables of the
 datasheet and this file from the last sign-off runs. .ci/run installs what it uses, runs `make test` and then
 `signoff run` on every configuration in signoff/, and prints signoff/pending.
 
