@@ -194,7 +194,11 @@ That `.ci/run` took 1,907 s of wall time and 9,848 s of CPU (user and system) on
 30-minute aim and 2-hour CPU budget, which stays open in signoff/pending (ci_run_cost). The top bench now
 simulates 216 kit cells of pb_sar at a relative tolerance of 5e-4, and the skew, top_skew and skew-mode mismatch
 runs are new. doc/bench_cpu.csv (`make bench-cpu`) gives every bench's CPU at every corner and, in per_top_tt,
-its ratio to the top bench at tt, which compares one machine with another better than seconds do.
+its ratio to the top bench at tt, which compares one machine with another better than seconds do. Run one by one
+there, the benches took 8,103 s of CPU, of which mismatch 2,006 s, top 1,598 s, skew 1,567 s, comp 1,136 s,
+top_skew 742 s and drift 282 s. The top bench took 525.8 s at tt, so mismatch costs 3.8 top runs and the whole
+bench set 15.4. In that record the top run at ff_hot exits non-zero, because `signoff sim` there also judges
+supply_calibrating, whose limit applies at tt alone; its CPU time is recorded all the same.
 `make flow` itself takes about 130 s of CPU (doc/flow.rst), and the flow bench only reads its results.
 
 ## Use
