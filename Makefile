@@ -12,26 +12,31 @@ include rtl/rtl.mk
 # Tests of our own measurement code and the logic
 test: all
 	$(PYTHON) -m pytest -q tests
-	$(PYTHON) scripts/logic_bench.py
+	$(PYTHON) -m rtl.logic_bench
 
 signoff: all
 	signoff run $(CONFIG)
 
-# Drawn pb_core, from the kit's PCells through KLayout's Python module
-LAYOUT := build/layout/pb_core.gds
-EXTRACTED := build/extracted/pb_core_merged.spice
+# Drawn blocks, from the kit's PCells through KLayout's Python module
+BLOCKS := pb_core pb_pdet
+LAYOUT := $(BLOCKS:%=build/layout/%.gds)
+EXTRACTED := $(BLOCKS:%=build/extracted/%_merged.spice)
 
 layout: $(LAYOUT)
 
-$(LAYOUT): layout/pb_core.py
-	$(PYTHON_EXE) layout/pb_core.py
+build/layout/%.gds: layout/%.py layout/drawing.py spice/%.spice
+	$(PYTHON_EXE) -m layout.$*
+
+build/layout/pb_core.gds: spice/pb_opamp.spice
 
 # Capacitance extraction by Magic through signoff, fingers merged for simulation
 extracted: $(EXTRACTED)
 
-$(EXTRACTED): $(LAYOUT) spice/pb_core.spice spice/pb_opamp.spice signoff/pb_core.toml scripts/merge_fingers.py
-	signoff extract signoff/pb_core.toml pb_core
-	$(PYTHON) scripts/merge_fingers.py build/extracted/pb_core.spice $@
+build/extracted/%_merged.spice: build/layout/%.gds spice/%.spice signoff/%.toml layout/merge_fingers.py
+	signoff extract signoff/$*.toml $*
+	$(PYTHON) -m layout.merge_fingers build/extracted/$*.spice $@
+
+build/extracted/pb_core_merged.spice: spice/pb_opamp.spice
 
 # pb_sar through the kit's OpenROAD flow on two threads, everything under build/flow. ORFS writes into the
 # folder it runs from, so it runs from there.
@@ -58,55 +63,56 @@ build/model/pb_detector.osdi: model/pb_detector.va
 
 # Records on the model, outside CI, written to doc/model_records.rst and its CSV files
 model-temperature: model extracted
-	$(PYTHON) scripts/model_temperature.py --jobs 2
+	$(PYTHON) -m model.model_temperature --jobs 2
 
 model-montecarlo: model extracted
-	$(PYTHON) scripts/model_montecarlo.py --jobs 2
+	$(PYTHON) -m model.model_montecarlo --jobs 2
 
 layout-png: layout
 	$(PYTHON_EXE) layout/plot_layout.py build/layout/pb_core.gds doc/pb_core_layout.png 900
+	$(PYTHON_EXE) layout/plot_layout.py build/layout/pb_pdet.gds doc/pb_pdet_layout.png 900
 
 # Records kept in doc/, made outside CI
 sense-sweep:
-	$(PYTHON) scripts/sense_sweep.py --config $(CONFIG)
+	$(PYTHON) -m records.sense_sweep --config $(CONFIG)
 
 ring-characterise:
-	$(PYTHON) scripts/ring_characterise.py
+	$(PYTHON) -m records.ring_characterise
 
 feed-fit:
-	$(PYTHON) scripts/feed_fit.py
-	$(PYTHON) scripts/feed_fit.py --skew
+	$(PYTHON) -m records.feed_fit
+	$(PYTHON) -m records.feed_fit --skew
 
 # Shortest bench of each block at the crossings of the specification's ranges
 crossings:
-	$(PYTHON) scripts/crossings.py
+	$(PYTHON) -m records.crossings
 
 # Restart after a power-good drop and the comparator bias start-up on the NQS model, in doc/startup_records.rst
 startup-records: all
-	$(PYTHON) scripts/startup_records.py --jobs 2
+	$(PYTHON) -m records.startup_records --jobs 2
 
 # DNL and INL of pb_dac and pb_feed at typical, in doc/linearity.rst and doc/linearity.csv
 linearity: rtl/pb_feed_table.svh
-	$(PYTHON) scripts/linearity.py
+	$(PYTHON) -m records.linearity
 
 # Comparator noise against the LSB, an estimate from .noise, in doc/cmp_noise.rst
 cmp-noise: extracted
-	$(PYTHON) scripts/cmp_noise.py
+	$(PYTHON) -m records.cmp_noise
 
 # Datasheet plots in doc/, from the records that exist. Only the plots need matplotlib, so CI leaves it out.
 record-packages:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
 
 plots: record-packages
-	$(PYTHON) scripts/plots.py
+	$(PYTHON) -m records.plots
 
 # Results table of the datasheet and the README, from the last sign-off runs
 datasheet-table:
-	$(PYTHON) scripts/datasheet_table.py
+	$(PYTHON) -m records.datasheet_table
 
 # CPU seconds of every bench at every corner, recorded in doc/bench_cpu.csv
 bench-cpu: all
-	$(PYTHON) scripts/bench_cpu.py signoff/pbias.toml signoff/pb_core.toml --jobs 4 --cores 2
+	$(PYTHON) -m records.bench_cpu signoff/pbias.toml signoff/pb_core.toml --jobs 4 --cores 2
 
 # CPU time of one whole-circuit run (calibration and ring) at typical
 time-top: all

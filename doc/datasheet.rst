@@ -113,7 +113,7 @@ SKEW passes a two-flop synchroniser like power-good and is read once, as EN_DET 
 the pin during or after a calibration acts at the next rise of power-good. The feed word of the skew mode is the
 sum of two 32-entry tables, one of CODE and one of CODEP, clipped to 0 to 31. Both follow a weak power law of
 their code, fitted to the ring characterisation at ss, tt, ff, sf and fs from -40 to 125 C
-(``scripts/feed_fit.py --skew``).
+(``records/feed_fit.py --skew``).
 
 A low level on power-good resets pb_sar at once. EN_DET, DONE, FEED and CODE clear, pb_feed turns every leg off
 and IFEED stops, while RING_EN holds the ring stopped. The next rise of power-good runs a fresh calibration. A
@@ -302,5 +302,5 @@ reference in proportion, so a reference that is 5% low gives a feed 5% low and c
 Plots and records
 -----------------
 
-The plots are made by ``make plots`` (scripts/plots.py) from the records in doc/, and the layout plot by
+The plots are made by ``make plots`` (records/plots.py) from the records in doc/, and the layout plot by
 ``make layout-png``. Each record names the command that made it.

@@ -82,7 +82,7 @@ to VSS and B1 to the ring node together.
 
 **Linear feed table overcorrected.** The current-fed ring moves only about 7% with process at a fixed
 current, so the planned line from 148 to 52 uA would overcorrect about three times. Fix: a power-law table,
-fitted by scripts/feed_fit.py, that spans 148 to 105 uA.
+fitted by records/feed_fit.py, that spans 148 to 105 uA.
 
 Logic
 -----
@@ -110,7 +110,7 @@ output cannot rise above its supply, ran through. Fix: the real reference source
 
 **Extracted core a fifth slower than its schematic.** Magic writes every finger as a device of its own, so the
 extracted pb_core held 217 transistors against the schematic's 58, and a calibration took 77 s of CPU against
-63 s. Fix: scripts/merge_fingers.py merges fingers that share their nets and sizes back into multi-finger
+63 s. Fix: layout/merge_fingers.py merges fingers that share their nets and sizes back into multi-finger
 devices and drops shorted dummies, and the sign-off simulates that netlist, which it checks against the
 schematic like Magic's own.
 

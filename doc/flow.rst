@@ -58,7 +58,7 @@ every output                       10 fF                                        
 Results
 -------
 
-scripts/flow_report.py opens the final database in one OpenROAD session for each corner, with that corner's
+flow/flow_report.py opens the final database in one OpenROAD session for each corner, with that corner's
 Liberty from the platform (sg13g2_stdcell_slow_1p08V_125C and sg13g2_stdcell_fast_1p32V_m40C, the files the flow
 read), the committed SDC and the SPEF that the flow wrote, and takes the worst slack of every check with clocks
 propagated. Setup includes recovery and the bound on pg, which has no hold or removal check. The command fails if

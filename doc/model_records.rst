@@ -6,7 +6,7 @@ Model records
 Temperature sweep
 -----------------
 
-``python3 scripts/model_temperature.py --jobs 2 --skew-tables fit`` ran the block extraction of the model bench on transistors (extracted pb_core, every other
+``python3 -m model.model_temperature --jobs 2 --skew-tables fit`` ran the block extraction of the model bench on transistors (extracted pb_core, every other
 block its schematic) at -40, 27 and 125 C for each of ss, tt, ff, sf and fs at 1.2 V, with wcs passives beside
 ss, bcs beside ff and typical passives otherwise. The sense law was fitted to the 27 sense points of the three
 temperatures at once (threshold, slope, DIBL, threshold temperature coefficient and mobility exponent), and
@@ -15,7 +15,7 @@ every 5 C from -40 to 125 C. The codes span 1 to 17. The codes of ss, tt and ff 
 
 The feed word of each code is read from rtl/pb_feed_table.svh, and its current is the nominal current of pb_feed
 for that word (a base of 52.3 uA and units of 2.9 uA, as in
-scripts/feed_table.py). The ring frequency at that current is interpolated in doc/ring_frequency.csv, linearly in
+rtl/feed_table.py). The ring frequency at that current is interpolated in doc/ring_frequency.csv, linearly in
 the feed current and linearly in temperature between -40, 27 and 125 C, and compared with a typical die's ring at
 its own code and the same temperature. The largest error is 7.58% (fs at
 -10 C), against the specification's 12%.
@@ -39,7 +39,7 @@ three temperatures. k_P and the P loops' offsets are from pb_pdet's copy into a 
 a parabola in temperature (0.1082, 0.1088, 0.1091, 0.1094, 0.1096 at 27 C over the processes). The P codes span 2
 to 22. The P codes of ss, tt and ff are distinct and in that order at every temperature. The feed word is the sum
 of the N word of the N code and the P step of the P code, clipped to 0 to 31, from the lists that
-``scripts/feed_fit.py --skew`` fits, and the typical die uses its own codes in the same tables. The largest error
+``records/feed_fit.py --skew`` fits, and the typical die uses its own codes in the same tables. The largest error
 in the skew mode is 4.30% (sf at -5 C), where the N mode's is 7.58%.
 
 =======  ===============  ===============  ===============  ==========  ==========  ===============

@@ -20,14 +20,14 @@ mismatch draw. The whole target took 334 s of CPU (user and system time of its s
 Restart after a power-good drop
 -------------------------------
 
-benches/restart.sp is the circuit of benches/calibrate.sp, with the same supply, reference and clock sources, in
+records/decks/restart.sp is the circuit of benches/calibrate.sp, with the same supply, reference and clock sources, in
 which power-good rises at 1.02 us as before, falls at 2.62 us for one clock cycle and rises again at 2.72 us.
 The drop comes at cycle 16 of the first calibration, between its second and third bit trials, with the
 detector and comparator fully on. pb_sar's asynchronous reset clears EN_DET at once, so pb_core, pb_load and
 pb_cmp stay off until EN_DET rises again at 2.95 us, and the second calibration runs to DONE at 4.75 us.
 
-scripts/restart.py cuts the waveforms midway through the low time and measures the rest with the functions of
-scripts/calmeas.py, which take the first power-good rise they see. The first calibration is the mismatch
+records/restart.py cuts the waveforms midway through the low time and measures the rest with the functions of
+measure/calmeas.py, which take the first power-good rise they see. The first calibration is the mismatch
 bench's deck, benches/calibrate.sp, at the same corner.
 
 ========  ===========  ==========  ===============  ==================
@@ -70,9 +70,9 @@ subcircuit uses the model card sg13g2_lv_pmos_psp_rf (or its NMOS twin), which t
 a bulk resistor network and moves the charge model's length and width offsets (dlq, dwq), so rfmode = 1 is more
 than the NQS module. The switch is per instance.
 
-benches/cmp_start.sp is the cmp bench's circuit cut to its first 2.4 us. EN rises at 200 ns through 1 kohm,
+records/decks/cmp_start.sp is the cmp bench's circuit cut to its first 2.4 us. EN rises at 200 ns through 1 kohm,
 the comparator clock runs from 250 ns, the sense copy is 7.5 LSB and the DAC sink sits at mid-scale, as pb_sar
-holds it until the first trial. scripts/nqs_start.py adds rfmode = 1 to chosen devices of pb_cmp in the netlist
+holds it until the first trial. records/nqs_start.py adds rfmode = 1 to chosen devices of pb_cmp in the netlist
 that signoff supplies and measures the time from EN crossing half supply until NB last rises through 95% of its
 value at 2.2 us, the definition of the cmp bench's bias_start_ns. Four variants were run at ss with 1.08 V and
 wcs passives.

@@ -10,16 +10,16 @@ RTL_SOURCES := rtl/pb_sar.sv rtl/pb_feed_table.svh
 
 rtl: $(RTL_BUILD)/pb_sar_cells.spice $(RTL_BUILD)/pb_sar_cosim.vvp
 
-rtl/pb_feed_table.svh: scripts/feed_table.py
-	$(PYTHON) scripts/feed_table.py $@
+rtl/pb_feed_table.svh: rtl/feed_table.py
+	$(PYTHON) -m rtl.feed_table $@
 
 # Synthesis
-$(RTL_BUILD)/pb_sar.json $(RTL_BUILD)/pb_sar_synth.v &: $(RTL_SOURCES) scripts/synth_pb_sar.tcl
+$(RTL_BUILD)/pb_sar.json $(RTL_BUILD)/pb_sar_synth.v &: $(RTL_SOURCES) rtl/synth_pb_sar.tcl
 	mkdir -p $(RTL_BUILD)
-	TMPDIR=/tmp yosys -q -l $(RTL_BUILD)/synth.log -c scripts/synth_pb_sar.tcl
+	TMPDIR=/tmp yosys -q -l $(RTL_BUILD)/synth.log -c rtl/synth_pb_sar.tcl
 
-$(RTL_BUILD)/pb_sar_cells.spice: $(RTL_BUILD)/pb_sar.json scripts/netlist_spice.py
-	$(PYTHON) scripts/netlist_spice.py $< $@
+$(RTL_BUILD)/pb_sar_cells.spice: $(RTL_BUILD)/pb_sar.json rtl/netlist_spice.py
+	$(PYTHON) -m rtl.netlist_spice $< $@
 
 # d_cosim image, with pb_sar as the only top module
 $(RTL_BUILD)/pb_sar_cosim.vvp: $(RTL_SOURCES)
@@ -28,10 +28,10 @@ $(RTL_BUILD)/pb_sar_cosim.vvp: $(RTL_SOURCES)
 
 # Benches
 rtl-logic: rtl/pb_feed_table.svh
-	$(PYTHON) scripts/logic_bench.py
+	$(PYTHON) -m rtl.logic_bench
 
 rtl-logic-netlist: $(RTL_BUILD)/pb_sar_synth.v
-	$(PYTHON) scripts/logic_bench.py --netlist
+	$(PYTHON) -m rtl.logic_bench --netlist
 
 rtl-test: $(RTL_BUILD)/pb_sar_cells.spice
 	$(PYTHON) -m pytest -q tests/test_synth.py tests/test_feed_table.py

@@ -2,7 +2,7 @@ import sys
 
 import pytest
 
-import bench_cpu
+from records import bench_cpu
 
 CONFIG = """
 kind = "models"

@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-import calmeas
-import waves
+from measure import calmeas
+from measure import waves
 
 VDD = 1.2
 CLOCK = 100e-9

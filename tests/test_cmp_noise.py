@@ -6,11 +6,11 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-import cmp_noise
+from records import cmp_noise
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
-SCRIPT = ROOT / "scripts" / "cmp_noise.py"
+SCRIPT = ["-m", "records.cmp_noise"]
 
 # The white case: 0.3 uV/rtHz from the preamplifier, R_L of 10 kohm at 27 C and 0.1 uV/rtHz from VREF_G's
 # resistor at the output, a transfer of 50 kohm into a node of 10 kohm (gain 5), 20 mV a LSB and a window of
@@ -113,7 +113,7 @@ def run(tmp_path, raw="cmp_noise_white.noise", log="cmp_noise_white.log"):
         if (CASES / source).exists():
             shutil.copy(CASES / source, folder / name)
     record = tmp_path / "cmp_noise.rst"
-    completed = subprocess.run([sys.executable, str(SCRIPT), "--run", str(folder), "--record", str(record)],
+    completed = subprocess.run([sys.executable, *SCRIPT, "--run", str(folder), "--record", str(record)],
                                capture_output=True, text=True)
     return completed, record
 

@@ -1,6 +1,6 @@
 import pytest
 
-import comp
+from measure import comp
 
 HEADER = """* run at ss_cold
 .lib /kit/cornerMOSlv.lib mos_ss

@@ -4,11 +4,11 @@ from pathlib import Path
 
 import pytest
 
-import dacmeas
+from measure import dacmeas
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
-SCRIPT = ROOT / "scripts" / "dacmeas.py"
+SCRIPT = ["-m", "measure.dacmeas"]
 LSB = 1.5625
 
 
@@ -41,7 +41,7 @@ def test_long_odd_words_found_early():
 
 
 def test_command_prints_figures():
-    completed = subprocess.run([sys.executable, str(SCRIPT), str(CASES / "dac_msb_short.log")], capture_output=True, text=True)
+    completed = subprocess.run([sys.executable, *SCRIPT, str(CASES / "dac_msb_short.log")], capture_output=True, text=True)
     assert completed.returncode == 0
     lines = dict(line.split(" = ") for line in completed.stdout.splitlines())
     assert float(lines["step_error_lsb"]) == pytest.approx(0.4918, abs=1e-3)
@@ -50,6 +50,6 @@ def test_command_prints_figures():
 @pytest.mark.parametrize("name", ["dac_missing_word.log", "dac_repeated_word.log", "dac_falling.log",
                                   "dac_garbled.log", "no_such_file.log"])
 def test_bad_log_fails(name):
-    completed = subprocess.run([sys.executable, str(SCRIPT), str(CASES / name)], capture_output=True, text=True)
+    completed = subprocess.run([sys.executable, *SCRIPT, str(CASES / name)], capture_output=True, text=True)
     assert completed.returncode != 0
     assert "unit_ua" not in completed.stdout

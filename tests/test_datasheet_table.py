@@ -1,7 +1,7 @@
 import pytest
 
-import datasheet_table
-from datasheet_table import TableError
+from records import datasheet_table
+from records.datasheet_table import TableError
 
 CASES = datasheet_table.ROOT / "tests" / "cases"
 CONFIG = CASES / "datasheet_config.toml"

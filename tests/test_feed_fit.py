@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-import feed_fit
+from records import feed_fit
 
 CASES = Path(__file__).parent / "cases"
 RING = CASES / "feed_fit_ring.csv"

@@ -6,9 +6,9 @@ from pathlib import Path
 
 import pytest
 
+from rtl import feed_table
+
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "scripts"))
-import feed_table  # noqa: E402
 
 # Skew tables that reach both clips and step by unequal amounts, unlike the placeholder lists
 TEST_N_WORDS = [31, 31, 30, 28, 27, 26, 25, 24, 23, 23, 22, 22, 21, 21, 20, 20,

@@ -4,11 +4,11 @@ from pathlib import Path
 
 import pytest
 
-import flow_report
+from flow import flow_report
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
-SCRIPT = ROOT / "scripts" / "flow_report.py"
+SCRIPT = ["-m", "flow.flow_report"]
 
 
 def session(name):
@@ -105,7 +105,7 @@ def test_command_fails_on_missing_file(tmp_path, missing):
     files = flow_tree(tmp_path)
     files[missing].unlink()
     environment = {"FLOW_HOME": str(tmp_path / "flow_home"), "PATH": "/usr/bin:/bin"}
-    completed = subprocess.run([sys.executable, str(SCRIPT), "--work", str(tmp_path), "--out", str(tmp_path / "out")],
+    completed = subprocess.run([sys.executable, *SCRIPT, "--work", str(tmp_path), "--out", str(tmp_path / "out")],
                                capture_output=True, text=True, env=environment)
     assert completed.returncode != 0
     assert "missing" in completed.stderr

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-import loopgain
+from measure import loopgain
 
 
 def two_pole(frequency, dc_gain, first, second):

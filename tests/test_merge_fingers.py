@@ -4,9 +4,9 @@ from pathlib import Path
 
 import pytest
 
-import merge_fingers
+from layout import merge_fingers
 
-SCRIPT = Path(__file__).resolve().parent.parent / "scripts" / "merge_fingers.py"
+SCRIPT = ["-m", "layout.merge_fingers"]
 
 FINGERS = """.subckt unit D G S B
 X0 D G S B sg13_lv_pmos ad=1p pd=2u as=3p ps=4u w=4u l=0.5u pre_layout=0
@@ -53,8 +53,8 @@ def test_garbled_or_incomplete_devices_fail(tmp_path):
         merge_fingers.merge(["X0 D G S B sg13_lv_nmos w=1u l=1u ad=1p as=1p pd=1u ps=1u ng=2"])
     with pytest.raises(ValueError):
         merge_fingers.merge(["X0 D G S B sg13_lv_nmos w=1x l=1u ad=1p as=1p pd=1u ps=1u"])
-    missing = subprocess.run([sys.executable, str(SCRIPT), str(tmp_path / "absent.spice"), str(tmp_path / "out.spice")])
+    missing = subprocess.run([sys.executable, *SCRIPT, str(tmp_path / "absent.spice"), str(tmp_path / "out.spice")])
     assert missing.returncode != 0
     empty = tmp_path / "empty.spice"
     empty.write_text("* nothing\n")
-    assert subprocess.run([sys.executable, str(SCRIPT), str(empty), str(tmp_path / "out.spice")]).returncode != 0
+    assert subprocess.run([sys.executable, *SCRIPT, str(empty), str(tmp_path / "out.spice")]).returncode != 0

@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-import model_bench
-from model_bench import ModelBenchError
+from model import model_bench
+from model.model_bench import ModelBenchError
 
 LAW = {"tnom": 27.0, "ispec": 2e-6, "vt0": 0.42, "slope": 1.35, "dibl": 0.06}
 VDD = 1.2

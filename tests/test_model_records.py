@@ -1,9 +1,9 @@
 import numpy as np
 import pytest
 
-import model_bench
-import model_montecarlo
-import model_temperature
+from model import model_bench
+from model import model_montecarlo
+from model import model_temperature
 
 CASES = model_temperature.ROOT / "tests" / "cases"
 
@@ -98,7 +98,7 @@ def test_kit_sigmas_fail_on_a_missing_parameter():
 
 
 def test_write_section_replaces_only_its_own_section(tmp_path):
-    import model_records
+    from model import model_records
     path = tmp_path / "records.rst"
     path.write_text("Title\n\n.. one begins; made by make one\n\nold\n\n.. one ends\n\n.. two begins; made by make two\n\nkept\n\n.. two ends\n")
     model_records.write_section("one", "new", path)

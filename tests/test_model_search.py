@@ -1,6 +1,6 @@
 import pytest
 
-import model_bench
+from model import model_bench
 
 # Parameters of the typical block runs, rounded
 NOMINAL = {"tnom": 27.0, "ispec": 5.85e-5, "vt0": 0.494, "slope": 1.646, "dibl": 0.085, "ratio": 0.0629,

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-import nqs_start
+from records import nqs_start
 
 VDD = 1.08
 NETLIST = """.subckt pb_load VDD VSS EN INP VMID

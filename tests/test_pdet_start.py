@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-import pdet_start
+from measure import pdet_start
 
 BAND = pdet_start.QUARTER_LSB_V
 

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-import ploop
+from measure import ploop
 
 
 def one_pole(frequency, dc_gain, pole):

@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-import restart
-import waves
+from records import restart
+from measure import waves
 
 VDD = 1.2
 CLOCK = 100e-9

@@ -1,4 +1,3 @@
-import importlib.util
 import subprocess
 import sys
 from pathlib import Path
@@ -7,11 +6,9 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
-SCRIPT = ROOT / "scripts" / "ringmeas.py"
+SCRIPT = ["-m", "measure.ringmeas"]
 
-spec = importlib.util.spec_from_file_location("ringmeas", SCRIPT)
-ringmeas = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(ringmeas)
+from measure import ringmeas  # noqa: E402
 
 
 def figures(name):
@@ -19,7 +16,7 @@ def figures(name):
 
 
 def run(name):
-    return subprocess.run([sys.executable, str(SCRIPT), str(CASES / name)], capture_output=True, text=True)
+    return subprocess.run([sys.executable, *SCRIPT, str(CASES / name)], capture_output=True, text=True)
 
 
 def test_sine():

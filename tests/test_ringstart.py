@@ -4,12 +4,12 @@ from pathlib import Path
 
 import pytest
 
-import ringmeas
-import ringstart
+from measure import ringmeas
+from measure import ringstart
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
-SCRIPT = ROOT / "scripts" / "ringstart.py"
+SCRIPT = ["-m", "measure.ringstart"]
 
 
 def figures(name, window=ringstart.WINDOW_S):
@@ -17,7 +17,7 @@ def figures(name, window=ringstart.WINDOW_S):
 
 
 def run(*names):
-    return subprocess.run([sys.executable, str(SCRIPT)] + [str(CASES / name) for name in names],
+    return subprocess.run([sys.executable, *SCRIPT] + [str(CASES / name) for name in names],
                           capture_output=True, text=True)
 
 

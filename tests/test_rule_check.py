@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-SCRIPT = Path(__file__).resolve().parent.parent / "scripts" / "rule_check.py"
+SCRIPT = ["-m", "layout.rule_check"]
 
 ACTIV = (1, 0)
 CONT = (6, 0)
@@ -69,7 +69,7 @@ def draw(python, path, shapes, child=None, offset=(0, 0), top="pb_test"):
 
 
 def run(python, path, *top):
-    return subprocess.run([python, str(SCRIPT), str(path), *top], capture_output=True, text=True)
+    return subprocess.run([python, *SCRIPT, str(path), *top], capture_output=True, text=True)
 
 
 def figures(python, path, *top):

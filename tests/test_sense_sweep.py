@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-import sense_sweep
+from records import sense_sweep
 
 CASE = Path(__file__).parent / "cases" / "sense_sweep.log"
 

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-import startup_records
+from records import startup_records
 
 CASES = Path(__file__).resolve().parent / "cases"
 

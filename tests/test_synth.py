@@ -6,14 +6,12 @@ from pathlib import Path
 
 import pytest
 
+from rtl import feed_table, netlist_spice
+
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
-CONVERTER = ROOT / "scripts" / "netlist_spice.py"
+CONVERTER = ["-m", "rtl.netlist_spice"]
 NETLIST = ROOT / "build" / "rtl" / "pb_sar_cells.spice"
-
-sys.path.insert(0, str(ROOT / "scripts"))
-import feed_table  # noqa: E402
-import netlist_spice  # noqa: E402
 
 PORTS = ("VDD VSS clk pg skew cmp en_cal en_det en_pbias en_pdet dac4 dac3 dac2 dac1 dac0 "
          "feed4 feed3 feed2 feed1 feed0 code4 code3 code2 code1 code0 codep4 codep3 codep2 codep1 codep0 "
@@ -34,7 +32,7 @@ FLOPS = 2 * 2 + 5 + 4 + 5 + 5 + 5 + 5 + 1 + 1 - held_feed_bits()
 
 
 def convert(source, output, *options):
-    return subprocess.run([sys.executable, str(CONVERTER), str(source), str(output), *options],
+    return subprocess.run([sys.executable, *CONVERTER, str(source), str(output), *options],
                           capture_output=True, text=True)
 
 

@@ -54,14 +54,14 @@ synchroniser and is read at cycle 2, so a change acts at the next rise of power-
 differs from the sequence above.
 
 The current-fed ring moves only about 7% with process at a fixed current, so the feed table is a weak power law
-of the code (142 uA at code 0 down to 102 uA at code 31), fitted by scripts/feed_fit.py to the recorded ring
+of the code (142 uA at code 0 down to 102 uA at code 31), fitted by records/feed_fit.py to the recorded ring
 characterisation in doc/ring_frequency.csv.
 
 pb_core is drawn. layout/pb_core.py places the kit's PCells one at a time, with the op-amp's input pair and
 mirror load in ABBA rows, the 16 mirror units in a diode row over a cascode row with the copy unit at the centre
 and dummies at both ends, MS as 12 fingers between dummies, and wide straps on its source and drain. The
 sign-off simulates its extracted netlist (capacitance only, Magic's fingers merged back into multi-finger
-devices by scripts/merge_fingers.py), and signoff/pb_core.toml runs DRC, LVS and extraction on it.
+devices by layout/merge_fingers.py), and signoff/pb_core.toml runs DRC, LVS and extraction on it.
 
 ![pb_core layout](doc/pb_core_layout.png)
 
@@ -86,7 +86,7 @@ devices by scripts/merge_fingers.py), and signoff/pb_core.toml runs DRC, LVS and
 The table gives every row of the specification with its limit and the worst value at each corner, from the
 `signoff run` of signoff/pbias.toml and signoff/pb_core.toml in one `.ci/run` on a clean clone, both SIGNOFF
 PASS. It is written by
-`make datasheet-table` (scripts/datasheet_table.py), which also writes the same table into the datasheet. The
+`make datasheet-table` (records/datasheet_table.py), which also writes the same table into the datasheet. The
 corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, wcs passives) and ff_hot (ff, 1.32 V, 125 C, bcs
 passives). A row run at -40 and 125 C or at 1.08 and 1.32 V gives the worst of those points, and a row with a
 range gives its least and greatest value. The logic and flow rows have no corner and stand under tt. In the
