@@ -183,6 +183,26 @@ no bench covers them).
 degrees, but the folding node's impedance then peaked near 80 MHz inside the booster loops. Fix: a 2u/2u cascode,
 a smaller booster mirror and 20 fF on each cascode gate.
 
+**Drain amplifier tails in triode.** The drain amplifier's tail, the folding sinks' bias and the two booster tails
+took their gates from VCASP, whose diode runs at the pass cascodes' density, so they needed about 0.34 V. At ss,
+125 C and 1.08 V the input pair and the boosters left them 0.32 to 0.34 V, and the booster tails sat 18 mV inside
+triode. Fix: a tail diode of their own, fed by one DAC unit at 0.4 uA a square, and a 2u enable switch. The tails
+now saturate at 0.11 to 0.17 V and keep 161.8 mV or more above that at every corner, supply and temperature end,
+and the supply current rises by less than 1 uA.
+
+**Tail knee from a swept replica.** The first tail bench swept a replica's drain and took its knee where the
+current fell 1% below the line fitted at 0.45 to 0.6 V. The kit's PMOS saturates softly, its output conductance
+falling from 0.5/V at 0.15 V to 0.1/V at 0.6 V, so the knee lay at 0.25 to 0.27 V and the saturated tail read
+-2.5 mV at ss, -40 C and 1.08 V. Fix: the model's saturation voltage of a replica held at the tail's source, gate
+and drain voltages, which reads the booster tails of the previous design at -18 mV.
+
+**Booster loops read at a node pair.** A first booster measurement injected a current at the folding node and at
+the cascode gate in turn and took the loop gain from the two nodes' transfer impedances. It read 55.9 to 63.8
+degrees, 8 degrees below a probe in the cascode's gate at every point, as it is the return ratio of another break,
+with both nodes forced. Fix: the booster bench breaks the cascode's gate in a copy of the netlist and puts Tian's
+probe there, which reads 63.9 to 71.9 degrees. The 69 to 76 degrees of the earlier scratch run were not
+reproduced, as the same probe reads 63.1 to 68.2 degrees on the previous design at ff_hot.
+
 **Sink-gate pull-down leaked the gain away.** A longer pull-down (0.3u/1u) lowered the gain by 3.7 dB at ff and
 125 C, because in this kit the short device has the higher threshold and leaks 1.3 nA against 14 nA. Fix: two
 minimum-length devices in series.

@@ -20,14 +20,15 @@ class NoLoopGain(ValueError):
     """The loop gain is below unity from DC on, as when the loop has latched to a rail."""
 
 
-def read(path):
+def read(path, vectors=VECTORS):
+    """(frequency, {name: complex response}) of an AC wrdata file holding the named vectors in order."""
     data = np.loadtxt(path, ndmin=2)
-    if data.shape[1] != 3 * len(VECTORS) or data.shape[0] < 10:
-        raise ValueError(f"{path}: expected {3 * len(VECTORS)} columns and at least 10 rows, got {data.shape}")
+    if data.shape[1] != 3 * len(vectors) or data.shape[0] < 10:
+        raise ValueError(f"{path}: expected {3 * len(vectors)} columns and at least 10 rows, got {data.shape}")
     frequency = data[:, 0]
     if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
         raise ValueError(f"{path}: the frequency column is not positive and rising")
-    return frequency, {name: data[:, 3 * n + 1] + 1j * data[:, 3 * n + 2] for n, name in enumerate(VECTORS)}
+    return frequency, {name: data[:, 3 * n + 1] + 1j * data[:, 3 * n + 2] for n, name in enumerate(vectors)}
 
 
 def solve(drain_run, gate_run, reference=1.0):

@@ -13,6 +13,15 @@ XMBS VCASP BIAS_EN NB1 VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4
 XMBD VCASP VCASP VDD VDD sg13_lv_pmos w=1u l=0.8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; density sets the pass device's VDS
 XMBU VCASP BIAS_EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; holds VCASP high when off
 
+* Tail bias
+* The tails take their gate from a diode of their own at 0.4 uA a square, 70 to 80 mV of overdrive, so they
+* saturate at 0.11 to 0.17 V. From VCASP they ran at the cascodes' density and needed 0.34 V, more than the
+* input pairs and boosters leave them at ss, 125 C and 1.08 V.
+XMTN PTN NBIAS VSS VSS sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; one DAC unit, 1.56 uA
+XMTS PT BIAS_EN PTN VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; bias switch
+XMTD PT PT VDD VDD sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; tail diode
+XMTU PT BIAS_EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; holds PT high when off
+
 * NMOS cascode bias
 * A cascode replica on a triode device sets VCN one cascode VGS above a small VDS, so the stage-2 sink
 * keeps 0.15 to 0.23 V over corner and temperature, and the boosters hold the folding nodes at VCX.
@@ -66,11 +75,11 @@ XCS SCC SX cap_cmim w=40u l=40u ; about 2.4 pF, the source loop crosses over bel
 XRS PG SCC VSS rsil w=0.5u l=250u b=0 ; about 3.5 kohm, pushes the zero out
 
 * Drain amplifier, PMOS-input folded cascode
-XMDE DTS ENB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; enable switch
-XMDT DT VCASP DTS VDD sg13_lv_pmos w=0.25u l=0.8u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u ; a quarter of the bias diode, about 1.8 uA
+XMDE DTS ENB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; enable switch, about 5 mV drop
+XMDT DT PT DTS VDD sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; as the tail diode, 1.4 to 1.8 uA
 XMD1 F1 DP DT VDD sg13_lv_pmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u ; weak inversion, 16 um2
 XMD2 F2 VREF_D DT VDD sg13_lv_pmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
-XMDNB NF VCASP DTS VDD sg13_lv_pmos w=0.25u l=0.8u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u ; as the tail, so the sinks track it
+XMDNB NF PT DTS VDD sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; as the tail, so the sinks track it
 XMDN NF NF DFS VSS sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; sink diode, weak inversion for a low saturation voltage
 XMDF1 F1 NF DFS VSS sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; folding sink, one diode current
 XMDF2 F2 NF DFS VSS sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -94,14 +103,14 @@ XMDL2 SGL ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.
 * saturated and leaves the cascode 0.25 V or more under the sink gate at every corner. A common-source booster
 * would hold the node at its own VGS, which moves by 0.2 V over the corners. Both sides are boosted, because
 * the sinks' low output resistance turns any difference between F1 and F2 into an offset at D_P.
-XMBT1 BT1 VCASP DTS VDD sg13_lv_pmos w=0.25u l=1.6u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u ; about 1 uA
+XMBT1 BT1 PT DTS VDD sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; half the tail, 0.7 to 1 uA
 XMB11 BD1 VCX BT1 VDD sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; reference input, narrow so the tail sits above the output
 XMB21 CG1 F1 BT1 VDD sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMB31 BD1 BD1 VSS VSS sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; mirror, small for a high mirror pole
 XMB41 CG1 BD1 VSS VSS sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XCB1 CG1 VSS cap_cmim w=3.6u l=3.6u ; about 20 fF, 70 degrees in the booster loop
+XCB1 CG1 VSS cap_cmim w=3.6u l=3.6u ; about 20 fF, 64 degrees or more in the booster loop
 XMBL1 CG1 ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; cascode off when disabled
-XMBT2 BT2 VCASP DTS VDD sg13_lv_pmos w=0.25u l=1.6u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u
+XMBT2 BT2 PT DTS VDD sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMB12 BD2 VCX BT2 VDD sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMB22 CG2 F2 BT2 VDD sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMB32 BD2 BD2 VSS VSS sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -140,6 +149,7 @@ CwMP MP VSS 30f
 CwMC MC VSS 5f
 CwVCASP VCASP VSS 20f
 CwVCN VCN VSS 5f
+CwPT PT VSS 5f
 CwSX SX VSS 3f
 CwSG SG VSS 5f
 CwDO DO VSS 3f

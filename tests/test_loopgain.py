@@ -98,3 +98,18 @@ def test_lag_beyond_a_full_turn_stays_negative():
     expected = 180 - 5 * np.degrees(np.arctan(crossing / 1e6))
     assert expected < -180
     assert degrees == pytest.approx(expected, abs=1)
+
+
+def test_reader_takes_named_vectors(tmp_path):
+    frequency = np.logspace(0, 3, 31)
+    ones = np.ones_like(frequency)
+    path = tmp_path / "two.dat"
+    np.savetxt(path, np.column_stack([frequency, ones, -frequency, frequency, 2 * ones, 0 * ones]))
+    found_frequency, found = loopgain.read(path, ("a", "b"))
+    assert np.allclose(found_frequency, frequency)
+    assert np.allclose(found["a"], 1 - 1j * frequency)
+    assert np.allclose(found["b"], 2)
+    with pytest.raises(ValueError):
+        loopgain.read(path, ("a", "b", "c"))
+    with pytest.raises(ValueError):
+        loopgain.read(path, ("a",))
