@@ -46,7 +46,7 @@ Cwqin qin 0 2f
 .control
 set num_threads=1
 save v(cmp_p) v(vmid) v(q) v(xcmp.op) v(xcmp.on) v(xcmp.nb) i(vddl) i(vddc) v(vddc)
-tran 0.1n 12100n 0 1n
+tran 0.1n 12100n 0 5n
 
 * Uniform 0.1 ns samples, so that a time maps to an index
 linearize v(cmp_p) v(vmid) v(q) v(xcmp.op) v(xcmp.on) v(xcmp.nb) i(vddl) i(vddc) v(vddc)

@@ -50,7 +50,7 @@ xring ring 0 ring_en a1 b1 vdd ring_load
 
 .control
 set num_threads=1
-tran 1n 12.5u
+tran 1n 12.5u 0 20n
 
 let ifeed_ua = i(vifeed)*1e6
 meas tran c0_108 avg ifeed_ua from=1.2u to=1.45u

@@ -29,9 +29,9 @@ vf1 f1_src 0 {vdd*word1}
 rf1 f1_src feed1 300
 vf0 f0_src 0 {vdd*word0}
 rf0 f0_src feed0 300
-vdone done_src 0 pwl(0 0 20n 0 20.1n {vdd})
+vdone done_src 0 pwl(0 0 2n 0 2.1n {vdd})
 rdone done_src done 300
-vre ring_en_src 0 pwl(0 0 70n 0 70.1n {vdd})
+vre ring_en_src 0 pwl(0 0 52n 0 52.1n {vdd})
 rre ring_en_src ring_en 300
 
 * feed path and the ring, with the wire loads of pb_top
@@ -47,10 +47,11 @@ set num_threads=1
 set wr_vecnames
 set wr_singlescale
 save v(a1) v(b1) v(ifeed) i(vring)
-* A relative tolerance of 1e-3 halves the run. It moved the frequency by 0.45% at tt, the same way for the
-* corner's die and the typical die that it is compared with.
-option reltol=1e-3
-tran 0.1n 170n
+* A relative tolerance of 1e-3 halves the run. The trapezoidal rule takes a third off again and is the more
+* accurate of the two, with 0.2% against gear's 0.6% below a run at 1e-4 (ss die, -40 C, 1.08 V). The step
+* stays at TSTEP, since a 1 ns limit let the trapezoidal rule ring and read 3.5% fast.
+option reltol=1e-3 method=trap
+tran 0.1n 152n
 let vr = v(ifeed)
 let iring = i(vring)
 wrdata ring_run.dat a1 b1 vr iring

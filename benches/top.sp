@@ -43,10 +43,8 @@ set num_threads=1
 set wr_vecnames
 set wr_singlescale
 save v(pg) v(clk) v(en_det) v(en_pdet) v(done) v(dac4) v(dac3) v(dac2) v(dac1) v(dac0) v(code4) v(code3) v(code2) v(code1) v(code0) v(codep4) v(codep3) v(codep2) v(codep1) v(codep0) v(feed4) v(feed3) v(feed2) v(feed1) v(feed0) v(xtop.xdetect.cmp_p) v(xtop.xdetect.vmid) v(xtop.xdetect.xcore.vcasp) v(xtop.xdetect.xcore.xoa_pb) v(xtop.xdetect.xcmp.nb) v(xtop.xdetect.xpdet.vcasp) v(xtop.xdetect.xpdet.vcn) v(a1) v(b1) v(ifeed) i(vdd_src) i(vring)
-* A relative tolerance of 5e-4 is the loosest that runs at ss, -40 C and 1.08 V. At 1e-3, with pb_pdet in the
-* circuit, Newton failed there 80 ns after power-good.
-option reltol=5e-4
-tran 0.2n $&stop 0 1n
+option reltol=1e-3 method=trap
+tran 0.2n $&stop 0 5n
 let cmp_p = v(xtop.xdetect.cmp_p)
 let vmid = v(xtop.xdetect.vmid)
 let vcasp = v(xtop.xdetect.xcore.vcasp)

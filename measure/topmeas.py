@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
 """Figures of the whole-circuit top bench: calibration, supply currents, feed and ring.
 
-With --run-skew the script runs the top bench itself in the skew mode, from $SIGNOFF_HEADER and $SIGNOFF_NETLIST
-as a command bench, since the deck's mode is a parameter of its own.
+With --run (and --skew for the skew mode) the script runs the top bench itself from $SIGNOFF_HEADER and
+$SIGNOFF_NETLIST as a command bench. At the typical corner pb_sar runs as the kit's cells, whose supply current
+the rows there count. At the other corners it runs on Icarus through d_cosim, which cost a tenth of the CPU.
 """
 
 import argparse
@@ -47,28 +48,45 @@ def figures(w, vdd, skew=False):
 WANTED = ["idd", "iring", "a1", "b1", "vr"]
 
 
-def run_skew():
+CELLS = ROOT / "build/rtl/pb_sar_cells.spice"
+
+
+def with_rtl(text, folder):
+    """The top deck with pb_sar's kit cells swapped for its RTL on Icarus."""
+    cells = f".include {CELLS}\n"
+    if cells not in text or text.count(" pb_sar_cells\n") != 1:
+        raise ValueError("the top deck does not hold pb_sar_cells once")
+    cosim = comp.include(ROOT / "benches/pb_sar_cosim.spice", folder)
+    return text.replace(cells, f".include {cosim}\n").replace(" pb_sar_cells\n", " pb_sar_cosim\n")
+
+
+def run(skew):
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
     netlist = Path(os.environ["SIGNOFF_NETLIST"])
-    text = comp.body(ROOT / "benches/top.sp", folder, [("skew", 1)])
-    comp.simulate("top_skew", header, netlist, text.replace("top.dat", "top_skew.dat"), folder)
-    return waves.read(folder / "top_skew.dat", calmeas.WANTED_SKEW + WANTED), float(os.environ["SIGNOFF_VDD"])
+    name = "top_skew" if skew else "top"
+    text = comp.body(ROOT / "benches/top.sp", folder, [("skew", int(skew))]).replace("top.dat", f"{name}.dat")
+    if os.environ["SIGNOFF_CORNER"] != "tt":
+        text = with_rtl(text, folder)
+    comp.simulate(name, header, netlist, text, folder)
+    wanted = calmeas.WANTED_SKEW if skew else calmeas.WANTED
+    return waves.read(folder / f"{name}.dat", wanted + WANTED), float(os.environ["SIGNOFF_VDD"])
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("data", nargs="?", help="wrdata file of the top bench")
     parser.add_argument("--vdd", type=float)
-    parser.add_argument("--run-skew", action="store_true", help="run the top bench in the skew mode, then measure it")
+    parser.add_argument("--run", action="store_true", help="run the top bench, then measure it")
+    parser.add_argument("--skew", action="store_true", help="the skew mode")
     arguments = parser.parse_args()
-    if arguments.run_skew:
-        w, vdd = run_skew()
+    if arguments.run:
+        w, vdd = run(arguments.skew)
     elif arguments.data and arguments.vdd:
-        w, vdd = waves.read(arguments.data, calmeas.WANTED + WANTED), arguments.vdd
+        w, vdd = waves.read(arguments.data, (calmeas.WANTED_SKEW if arguments.skew else calmeas.WANTED) + WANTED), arguments.vdd
     else:
-        parser.error("give a data file and --vdd, or --run-skew")
-    for name, value in figures(w, vdd, arguments.run_skew).items():
+        parser.error("give a data file and --vdd, or --run")
+    for name, value in figures(w, vdd, arguments.skew).items():
         print(f"{name} = {value:.4g}")
 
 
