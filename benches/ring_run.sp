@@ -47,10 +47,10 @@ set num_threads=1
 set wr_vecnames
 set wr_singlescale
 save v(a1) v(b1) v(ifeed) i(vring)
-* A relative tolerance of 1e-3 halves the run. The trapezoidal rule takes a third off again and is the more
-* accurate of the two, with 0.2% against gear's 0.6% below a run at 1e-4 (ss die, -40 C, 1.08 V). The step
-* stays at TSTEP, since a 1 ns limit let the trapezoidal rule ring and read 3.5% fast.
-option reltol=1e-3 method=trap
+* A relative tolerance of 1e-3 halves the run. The trapezoidal rule, damped a little as in the top bench, takes
+* a fifth off again and reads 0.4% below a gear run at 1e-4, where gear at 1e-3 read 0.6% below (ss die, -40 C,
+* 1.08 V). The step stays at TSTEP, since a 1 ns limit let the undamped rule ring and read 3.5% fast.
+option reltol=1e-3 method=trap xmu=0.45
 tran 0.1n 152n
 let vr = v(ifeed)
 let iring = i(vring)

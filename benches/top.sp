@@ -43,7 +43,9 @@ set num_threads=1
 set wr_vecnames
 set wr_singlescale
 save v(pg) v(clk) v(en_det) v(en_pdet) v(done) v(dac4) v(dac3) v(dac2) v(dac1) v(dac0) v(code4) v(code3) v(code2) v(code1) v(code0) v(codep4) v(codep3) v(codep2) v(codep1) v(codep0) v(feed4) v(feed3) v(feed2) v(feed1) v(feed0) v(xtop.xdetect.cmp_p) v(xtop.xdetect.vmid) v(xtop.xdetect.xcore.vcasp) v(xtop.xdetect.xcore.xoa_pb) v(xtop.xdetect.xcmp.nb) v(xtop.xdetect.xpdet.vcasp) v(xtop.xdetect.xpdet.vcn) v(a1) v(b1) v(ifeed) i(vdd_src) i(vring)
-option reltol=1e-3 method=trap
+* A little damping (xmu 0.45) keeps the trapezoidal rule from ringing on the stiff supply node, where the
+* undamped rule stopped with a timestep too small in the skew-mode top run at tt.
+option reltol=1e-3 method=trap xmu=0.45
 tran 0.2n $&stop 0 5n
 let cmp_p = v(xtop.xdetect.cmp_p)
 let vmid = v(xtop.xdetect.vmid)

@@ -17,7 +17,7 @@ from pathlib import Path
 from records import rst_text
 
 ROOT = Path(__file__).resolve().parent.parent
-CONFIGS = [ROOT / "signoff" / "pbias.toml", ROOT / "signoff" / "pb_core.toml"]
+CONFIGS = [ROOT / "signoff" / name for name in ("pbias.toml", "pb_core.toml", "pb_pdet.toml")]
 RST = ROOT / "doc" / "datasheet_table.rst"
 README = ROOT / "README.md"
 CORNERS = ["tt", "ss_cold", "ff_hot"]
@@ -69,15 +69,21 @@ def read_values(path):
     return found
 
 
+# Names of the drawn blocks in the Source column
+DRAWN = {"pb_core": "core", "pb_pdet": "P detector"}
+
+
 def netlist_of(folder):
-    """Extracted core when the cells that a bench simulated hold an extracted pb_core, else schematic."""
+    """The drawn blocks whose extraction the bench simulated (extracted core, P detector or both), else schematic."""
     cells = sorted(folder.glob("*/cells.spice"))
     if not cells:
         raise TableError(f"no cells.spice under {folder}")
-    extracted = {bool(re.search(r"(?m)^\* pb_core, extracted by", path.read_text())) for path in cells}
+    extracted = {tuple(name for name in DRAWN if re.search(rf"(?m)^\* {name}, extracted by", path.read_text()))
+                 for path in cells}
     if len(extracted) != 1:
-        raise TableError(f"the runs under {folder} mix the extracted and the schematic pb_core")
-    return "extracted core" if extracted.pop() else "schematic"
+        raise TableError(f"the runs under {folder} mix the extracted and the schematic blocks")
+    names = [DRAWN[name] for name in extracted.pop()]
+    return f"extracted {' and '.join(names)}" if names else "schematic"
 
 
 def number(value):

@@ -141,20 +141,4 @@ XMH8 MP ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28
 XMH9 MC ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMH10 PGS ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* wire loads
-CwSP SP VSS 30f
-CwDP DP VSS 20f
-CwPG PG VSS 40f
-CwMP MP VSS 30f
-CwMC MC VSS 5f
-CwVCASP VCASP VSS 20f
-CwVCN VCN VSS 5f
-CwPT PT VSS 5f
-CwSX SX VSS 3f
-CwSG SG VSS 5f
-CwDO DO VSS 3f
-CwF1 F1 VSS 3f
-CwF2 F2 VSS 3f
-CwCG1 CG1 VSS 3f
-CwCG2 CG2 VSS 3f
 .ends pb_pdet

@@ -64,3 +64,10 @@ def test_bad_runs_fail(run, message):
 def test_mixed_netlists_fail():
     with pytest.raises(TableError, match="mix the extracted and the schematic"):
         entries("datasheet_mixed")
+
+
+def test_both_drawn_blocks_named():
+    found = entries("datasheet_both")
+    assert found["feed"]["source"] == "extracted core and P detector"
+    assert found["gain"]["source"] == "extracted core"
+    assert found["step"]["source"] == "schematic"

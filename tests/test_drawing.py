@@ -1,0 +1,129 @@
+import json
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+# Each case runs in the interpreter that has klayout and prints its outcome as JSON: the exception's class and
+# message, or "ok" with a result.
+DRIVER = """
+import json, sys
+from layout.drawing import Drawing, Sizes
+case, args = sys.argv[1], json.loads(sys.argv[2])
+try:
+    if case == "sizes":
+        table = {name: tuple(row) for name, row in args["table"].items()}
+        sizes = Sizes("case", [args["file"]], table, families=tuple(args.get("families", ())))
+        result = sizes.finger(args["finger"]) if "finger" in args else None
+        if "row" in args:
+            sizes.same_row(*args["row"])
+        else:
+            sizes.check()
+    else:
+        d = Drawing("case")
+        cell = d.pcell(args["name"], args["params"], 0, 0)
+        box = cell.dbbox()
+        result = [round(box.width(), 3), round(box.height(), 3)]
+    print(json.dumps(["ok", result]))
+except SystemExit as error:
+    print(json.dumps(["exit", str(error.code)]))
+except Exception as error:
+    print(json.dumps([type(error).__name__, str(error)]))
+"""
+
+GOOD = {"XM1": ["nmos", "12u", "0.13u", 12], "XMP": ["pmos", "16u", "0.5u", 4], "XC1": ["cmim", "3.6u", "3.6u", 1]}
+
+
+def has_klayout(python):
+    if not python:
+        return False
+    try:
+        result = subprocess.run([python, "-c", "import klayout.db"], capture_output=True, timeout=60)
+    except OSError:
+        return False
+    return result.returncode == 0
+
+
+@pytest.fixture(scope="module")
+def python():
+    """An interpreter with klayout.db; none found is a failure, not a skip."""
+    for candidate in (os.environ.get("PYTHON_EXE"), "/opt/eda/bin/python3", sys.executable):
+        if has_klayout(candidate):
+            return candidate
+    pytest.fail("no Python with the klayout module: set PYTHON_EXE to /opt/eda/bin/python3")
+
+
+def run(python, case, **args):
+    result = subprocess.run([python, "-c", DRIVER, case, json.dumps(args)], capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    return json.loads(result.stdout.strip().splitlines()[-1])
+
+
+def sizes(python, table, file="drawing_sizes.spice", **args):
+    return run(python, "sizes", table=table, file=str(CASES / file), families=["XMP"], **args)
+
+
+# size check against the schematic
+
+def test_matching_table_passes_and_gives_the_finger(python):
+    assert sizes(python, GOOD, finger="XM1") == ["ok", [1.0, 0.13, 12]]
+    assert sizes(python, GOOD, finger="XMP") == ["ok", [4.0, 0.5, 4]]
+
+
+def test_width_or_length_off_stops(python):
+    table = dict(GOOD, XM1=["nmos", "6u", "0.13u", 12])
+    kind, text = sizes(python, table)
+    assert kind == "exit" and "XM1 is w=12u l=0.13u in the schematic, 6u 0.13u here" in text
+    table = dict(GOOD, XMP=["pmos", "16u", "1u", 4])
+    kind, text = sizes(python, table)
+    assert kind == "exit" and "XMP1 is w=16u l=0.5u" in text and "XMP2 is w=16u l=0.5u" in text
+
+
+def test_kind_swapped_stops(python):
+    kind, text = sizes(python, dict(GOOD, XM1=["pmos", "12u", "0.13u", 12]))
+    assert kind == "exit" and "XM1 is sg13_lv_nmos in the schematic, pmos here" in text
+
+
+def test_device_missing_on_either_side_stops(python):
+    table = {name: row for name, row in GOOD.items() if name != "XC1"}
+    kind, text = sizes(python, table)
+    assert kind == "exit" and "XC1 of the schematic is not drawn" in text and "Cw1" not in text
+    kind, text = sizes(python, dict(GOOD, XM9=["nmos", "1u", "1u", 1]))
+    assert kind == "exit" and "XM9 is not in the schematic" in text
+
+
+def test_family_needs_declaring(python):
+    result = run(python, "sizes", table=GOOD, file=str(CASES / "drawing_sizes.spice"))
+    assert result[0] == "exit" and "XMP is not in the schematic" in result[1]
+    assert "XMP1 of the schematic is not drawn" in result[1]
+
+
+def test_rows_of_unequal_fingers_stop(python):
+    table = dict(GOOD, XM1=["nmos", "16u", "0.5u", 4])
+    kind, text = sizes(python, table, row=["XM1", "XMP"])
+    assert kind == "ok"
+    kind, text = sizes(python, GOOD, row=["XM1", "XMP"])
+    assert kind == "exit" and "no longer share finger width and length" in text
+
+
+def test_missing_or_garbled_schematic_fails(python):
+    assert sizes(python, GOOD, file="no_such_file.spice")[0] == "FileNotFoundError"
+    assert sizes(python, {"XM1": GOOD["XM1"]}, file="drawing_garbled.spice")[0] != "ok"
+
+
+# PCell guard
+
+def test_pcell_with_units_is_drawn(python):
+    # two 1 um fingers at the pitch that Mos assumes, gate poly 0.18 um past the diffusion
+    assert run(python, "pcell", name="nmos", params={"w": "2u", "l": "0.5u", "ng": 2}) == ["ok", [2.06, 1.36]]
+
+
+def test_pcell_unknown_key_or_bare_number_is_refused(python):
+    assert run(python, "pcell", name="nmos", params={"W": "2u", "l": "0.5u"})[0] == "KeyError"
+    assert run(python, "pcell", name="nmos", params={"w": "2", "l": "0.5u"})[0] == "ValueError"
+    assert run(python, "pcell", name="nmos", params={"w": 2, "l": "0.5u"})[0] == "ValueError"
+    assert run(python, "pcell", name="rsil", params={"w": "0.5u", "l": "10u", "SegmentSpacing": "2"})[0] == "ValueError"
