@@ -3,7 +3,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIG := signoff/pbias.toml
 
-.PHONY: all test signoff layout extracted flow model record-packages model-temperature model-montecarlo layout-png sense-sweep feed-fit ring-characterise crossings startup-records linearity cmp-noise plots datasheet-table bench-cpu time-top clean
+.PHONY: all test signoff layout extracted flow model record-packages model-temperature model-montecarlo layout-png sense-sweep feed-fit ring-characterise crossings startup-records mismatch-corners linearity cmp-noise plots datasheet-table bench-cpu time-top clean
 
 all: rtl rtl/pb_feed_table.svh layout extracted flow model
 
@@ -90,6 +90,10 @@ crossings:
 # Restart after a power-good drop and the comparator bias start-up on the NQS model, in doc/startup_records.rst
 startup-records: all
 	$(PYTHON) -m records.startup_records --jobs 2
+
+# Mismatch bench at ss_cold and ff_hot, 20 samples each, in doc/mismatch_corners.rst and doc/mismatch_corners.csv
+mismatch-corners: all
+	$(PYTHON) -m records.mismatch_corners
 
 # DNL and INL of pb_dac and pb_feed at typical, in doc/linearity.rst and doc/linearity.csv
 linearity: rtl/pb_feed_table.svh

@@ -119,6 +119,19 @@ schematic alone made the extraction disagree with it, so the loop rows were not 
 catch. Fix: the planted slip is made in the schematic and the layout's size table alike, and the fault rebuilds
 the layout and its extraction.
 
+**Undamped trapezoidal rule stopped the skew-mode top run.** The trapezoidal rule cut a calibration's CPU by
+a third and a ring run's by a fifth, but the skew-mode top run at tt stopped at 2.35 us with 'timestep too
+small' at node VDD. The supply's 0.5 ohm and 100 pF have a 50 ps time constant, far below the step, and the
+undamped rule lets such a stiff node ring from step to step. Fix: a little damping (xmu 0.45) in every run that
+uses the rule. The run then finished in 420 s of CPU, where gear at the same tolerance took 593 s, and a ring
+read 0.4% below a gear run at 1e-4 in place of 0.2%.
+
+**Planted drain-loop fault broke LVS.** Once pb_pdet was drawn, the drain-loop fault had to be made in the
+layout as well. A first cut entered the Miller capacitor 14u by 1.4u in both, but the layout reaches the
+capacitor's plates at fixed heights, so the shorter plate left DP and SG open and the fault failed the
+extraction instead of the margin row. Fix: the fault leaves the capacitor out of the schematic and the layout
+alike, and p_drain_phase_margin then reads -73 to -38 degrees at ff_hot on the extraction.
+
 Measurement
 -----------
 
@@ -245,3 +258,22 @@ the logic bench itself finds that slip (130 failures).
 
 **Model temperature sweep collided with itself.** The N and P model searches of one point shared a run folder
 and replaced each other's link to the compiled model. Fix: a folder for each search.
+
+Layout of the P detector
+------------------------
+
+**Wire loads refused by LVS.** The schematic's estimated wire loads are ideal capacitors, which no layout draws
+and LVS cannot match. Fix: pb_pdet's schematic lost them once it was drawn, since its extraction now carries the
+wiring into every bench.
+
+**Schematic changed under the drawing.** The tails moved onto a diode of their own while the detector was being
+drawn, and the size check stopped the script. Fix: the size table follows the schematic, and the drain
+amplifier's positions are computed from the device widths, so a resize keeps its symmetry.
+
+**Kit rules met on the first full drawing.** Five rules failed once. The pSD of XMSP1 and XMS5 lay 0.23 um
+apart against 0.31 um (pSD.b), so the gap became 0.8 um. Columns of 0.3 um devices that take only a Via1 had
+0.066 um2 of Metal1 (M1.d), so their Metal1 runs 0.2 um past the diffusion. One ENB line joined holds of
+different widths, whose gate contacts sat at different heights (Cnt.h), so each gate has its own pad. Via
+stacks landing on the VSS rail overlapped its Via1 array (V1.a), so they start on the rail's Metal2. Two VCASP
+drops landed 0.35 um apart on one track (V3.b), so XMBS's drain sits under the pass array's VCASP drop. The upper
+tie strip had 0.2 um of n-well around it against 0.24 um (NW.e), so the well was widened.

@@ -4,13 +4,16 @@
 The blocks run on transistors at -40, 27 and 125 C for each process, at the supply of the ring characterisation.
 Each sense law, MS's and MSP's, is fitted to all three temperatures at once, each other parameter gets a
 quadratic law through its three values, and the model then runs pb_sar's N search and the skew mode's P search
-every 5 C. The N mode feeds from the N code, the skew mode from both codes.
+every 5 C. The N mode feeds from the N code, the skew mode from both codes. The worst point of each mode is then
+run once more on transistors, by the skew bench's record variant skew_n_mode at that temperature.
 """
 
 import argparse
 import csv
 import json
+import os
 import re
+import shlex
 import sys
 import textwrap
 from concurrent.futures import ThreadPoolExecutor
@@ -18,11 +21,15 @@ from pathlib import Path
 
 import numpy as np
 
+from measure import comp
+from records import bench_cpu
 from records import feed_fit
+from records import run_log
 from rtl import feed_table
 from model import model_bench
 from model import model_records
 from records import ring_characterise
+from records.rst_text import paragraph, table as rst_table
 
 ROOT = Path(__file__).resolve().parent.parent
 PROCESSES = ["ss", "tt", "ff", "sf", "fs"]
@@ -31,6 +38,8 @@ TEMPERATURES = list(range(-40, 126, 5))
 TNOM = 27.0
 COLUMNS = ["process", "temp_c", "code", "feed_word", "feed_ua", "freq_error_pct", "code_unquantised",
            "code_p", "code_p_unquantised", "skew_word", "skew_feed_ua", "skew_error_pct"]
+# Each mode's error column, its name, and the skew_n_mode figure of a die's error in that mode
+MODES = {"freq_error_pct": ("N mode", "n_mode_error_{}_pct"), "skew_error_pct": ("skew mode", "error_{}_pct")}
 
 
 def quadratic(temperatures, values, tnom=TNOM):
@@ -223,7 +232,108 @@ def worst_row(rows, key):
     return max((abs(row[key]), row["process"], row["temp_c"]) for row in rows if row[key] is not None)
 
 
-def section(rows, fit_errors, vdd, command, tables_source, models):
+def worst_points(rows):
+    """The row of each mode's largest error, of either sign."""
+    points = {}
+    for key in MODES:
+        _, process, temperature = worst_row(rows, key)
+        points[key] = next(row for row in rows if row["process"] == process and row["temp_c"] == temperature)
+    return points
+
+
+def bench_figure(key, process, vdd, temperature):
+    """The skew_n_mode figure of a die's error in a mode at a point. The bench rings sf and fs in both modes, and
+    ss or ff in the skew mode only at the supply and temperature of their locked corner."""
+    ringed = set(comp.SKEWED)
+    if key == "skew_error_pct":
+        ringed |= {die for die, point in comp.EXTREME_POINTS.items() if point == (round(vdd, 2), float(temperature))}
+    if process not in ringed:
+        raise ValueError(f"the model's worst point in the {MODES[key][0]} is {process} at {temperature:g} C and {vdd:g} V,"
+                         f" where the skew bench rings no {process} die in that mode, so there is no transistor figure"
+                         " to check it against")
+    return MODES[key][1].format(process)
+
+
+def bench_figures(log, key, process):
+    """A die's error in the mode and its codes, from the command.log of a skew_n_mode run."""
+    names = [MODES[key][1].format(process), f"code_{process}", f"code_p_{process}", f"code_p_unquantised_{process}"]
+    found = run_log.figures(log, names)
+    if any(found[name] != int(found[name]) for name in names[1:3]):
+        raise ValueError(f"{log}: the codes of {process} are no integers")
+    return {"error": found[names[0]], "code": int(found[names[1]]), "code_p": int(found[names[2]]),
+            "code_p_unquantised": found[names[3]]}
+
+
+def transistor_check(points, vdd, work, jobs):
+    """Run skew_n_mode on transistors at tt, the sweep's supply and each worst point's temperature, once a
+    temperature, and return each mode's point with the transistors' figures, the commands and their CPU seconds."""
+    for key, row in points.items():
+        bench_figure(key, row["process"], vdd, row["temp_c"])
+    folder = work / "check"
+    folder.mkdir(parents=True, exist_ok=True)
+
+    def one(temperature):
+        out = folder / f"temp_{temperature:g}"
+        command = ["signoff", "sim", "signoff/pbias.toml", "skew_n_mode", "--corner", "tt", "--at", f"vdd={vdd:g}",
+                   "--at", f"temp={temperature:g}", "--out", os.path.relpath(out, ROOT)]
+        print(shlex.join(command), flush=True)
+        log = folder / f"temp_{temperature:g}.log"
+        cpu, _, status = bench_cpu.measure(command, log)
+        logs = sorted((out / "spec" / "skew_n_mode").glob("*/command.log"))
+        if status or len(logs) != 1:
+            summary = log.read_text().split("\n")[0]
+            raise RuntimeError(f"the skew_n_mode run at {temperature:g} C failed ({summary}); see {log}")
+        return shlex.join(command), logs[0], cpu
+
+    temperatures = sorted({row["temp_c"] for row in points.values()})
+    with ThreadPoolExecutor(jobs) as pool:
+        futures = {temperature: pool.submit(one, temperature) for temperature in temperatures}
+        try:
+            runs = {temperature: future.result() for temperature, future in futures.items()}
+        except (OSError, RuntimeError):
+            # the check fails whatever the other runs give, so those not started are dropped
+            pool.shutdown(cancel_futures=True)
+            raise
+    found = {key: {"row": row, "bench": bench_figures(runs[row["temp_c"]][1], key, row["process"])}
+             for key, row in points.items()}
+    return {"points": found, "commands": [command for command, _, _ in runs.values()],
+            "cpu": sum(cpu for _, _, cpu in runs.values()),
+            "source": run_log.netlists(log.parent.parent for _, log, _ in runs.values())}
+
+
+def check_lines(check):
+    return [f"{MODES[key][0]} worst point {found['row']['process']} at {found['row']['temp_c']:g} C:"
+            f" model {found['row'][key]:+.2f}% with codes {found['row']['code']} and {found['row']['code_p']},"
+            f" transistors {found['bench']['error']:+.2f}% with codes {found['bench']['code']} and {found['bench']['code_p']}"
+            for key, found in check["points"].items()]
+
+
+def check_text(check, vdd):
+    """The record of the worst points on transistors."""
+    rows = []
+    for key, found in check["points"].items():
+        row, bench = found["row"], found["bench"]
+        rows.append([MODES[key][0].capitalize(), f"{row['process']} at {row['temp_c']:g} C", f"{row[key]:+.2f}",
+                     f"{row['code']} ({row['code_unquantised']:.2f}), {row['code_p']} ({row['code_p_unquantised']:.2f})",
+                     f"{bench['error']:+.2f}", f"{bench['code']}, {bench['code_p']} ({bench['code_p_unquantised']:.2f})"])
+    commands = "\n".join(f"    {command}" for command in check["commands"])
+    return "\n\n".join([
+        "Worst points on transistors\n~~~~~~~~~~~~~~~~~~~~~~~~~~~",
+        paragraph(f"""The worst point of each mode was run again on transistors at {vdd:g} V by the skew bench's record
+            variant skew_n_mode, which calibrates a typical, an ss, an ff, an sf and an fs die in the skew mode and runs
+            the rings of the typical, sf and fs dies at the feed word of each mode. Each temperature ran once, on
+            {check['source']}, with"""),
+        f"::\n\n{commands}",
+        rst_table(["Mode", "Worst point", "Model (%)", "Model codes", "Transistors (%)", "Transistor codes"], rows),
+        paragraph(f"""The errors are the die's ring frequency against the typical die's at the same point, the model's
+            interpolated in the ring characterisation and the transistors' from the calibrated dies' own rings. The
+            codes are the N code and the P code, with the unquantised code in parentheses where the bench gives one.
+            The runs took {check['cpu']:,.0f} s of CPU, the user and system time of signoff sim and the simulations it
+            started."""),
+    ])
+
+
+def section(rows, fit_errors, vdd, command, tables_source, models, check):
     worst, worst_skew = worst_row(rows, "freq_error_pct"), worst_row(rows, "skew_error_pct")
     faults, faults_p = order_faults(rows), order_faults(rows, "code_p")
     codes, codes_p = [row["code"] for row in rows], [row["code_p"] for row in rows]
@@ -278,19 +388,44 @@ against the 27 transistor points of its process.
 
 The P codes are from the model, with the unquantised code in parentheses. The two error columns give the largest
 frequency error of the process over the sweep in each mode, and the last column the largest error of MSP's law
-against its 27 transistor points."""
+against its 27 transistor points.
+
+{check_text(check, vdd)}"""
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    parser.add_argument("--work", default=str(ROOT / "build" / "model_temperature"))
-    parser.add_argument("--csv", default=str(ROOT / "doc" / "model_temperature.csv"))
-    parser.add_argument("--jobs", type=int, default=2)
-    parser.add_argument("--skew-tables", choices=["feed_table", "fit"], default="feed_table",
-                        help="the skew mode's lists from rtl/feed_table.py, or fitted by records/feed_fit.py")
-    arguments = parser.parse_args(argv)
+def write_csv(path, rows, vdd):
+    with open(path, "w", newline="") as handle:
+        handle.write("# Generated by model/model_temperature.py (make model-temperature) from the detector model, "
+                     f"parameters from block runs on transistors at -40, 27 and 125 C, {vdd:g} V\n")
+        writer = csv.writer(handle, lineterminator="\n")
+        writer.writerow(COLUMNS)
+        for row in rows:
+            errors = ["" if row[key] is None else f"{row[key]:.2f}" for key in ("freq_error_pct", "skew_error_pct")]
+            writer.writerow([row["process"], row["temp_c"], row["code"], row["feed_word"], f"{row['feed_ua']:.1f}",
+                             errors[0], f"{row['code_unquantised']:.3f}", row["code_p"], f"{row['code_p_unquantised']:.3f}",
+                             row["skew_word"], f"{row['skew_feed_ua']:.1f}", errors[1]])
+
+
+def read_csv(path):
+    """The rows of a CSV that this script wrote, with the codes and errors that the check needs."""
+    with open(path, newline="") as handle:
+        lines = [line for line in handle if not line.startswith("#")]
+    rows = []
+    for number, line in enumerate(csv.DictReader(lines), 1):
+        try:
+            rows.append({"process": line["process"], "temp_c": int(line["temp_c"]), "code": int(line["code"]),
+                         "code_unquantised": float(line["code_unquantised"]), "code_p": int(line["code_p"]),
+                         "code_p_unquantised": float(line["code_p_unquantised"])}
+                        | {key: float(line[key]) if line[key] else None for key in MODES})
+        except (KeyError, TypeError, ValueError) as error:
+            raise ValueError(f"{path}: row {number} after the header cannot be read ({error})") from None
+    if not rows:
+        raise ValueError(f"{path} holds no rows")
+    return rows
+
+
+def full_run(arguments):
     work = Path(arguments.work)
-
     vdd = ring_characterise.VDD
     corners = [(process, process, vdd, TNOM) for process in PROCESSES]
     records = model_records.block_runs(work, corners, "python3 -m model.model_bench --blocks --skew", BLOCK_TEMPERATURES, arguments.jobs)
@@ -312,25 +447,47 @@ def main(argv=None):
     ring = feed_fit.ring_table(ROOT / "doc" / "ring_frequency.csv")
     rows = frequency_errors(frequency_errors(rows, ring), ring, "skew_feed_ua", "skew_error_pct")
 
-    with open(arguments.csv, "w", newline="") as handle:
-        handle.write("# Generated by model/model_temperature.py (make model-temperature) from the detector model, "
-                     f"parameters from block runs on transistors at -40, 27 and 125 C, {vdd:g} V\n")
-        writer = csv.writer(handle, lineterminator="\n")
-        writer.writerow(COLUMNS)
-        for row in rows:
-            errors = ["" if row[key] is None else f"{row[key]:.2f}" for key in ("freq_error_pct", "skew_error_pct")]
-            writer.writerow([row["process"], row["temp_c"], row["code"], row["feed_word"], f"{row['feed_ua']:.1f}",
-                             errors[0], f"{row['code_unquantised']:.3f}", row["code_p"], f"{row['code_p_unquantised']:.3f}",
-                             row["skew_word"], f"{row['skew_feed_ua']:.1f}", errors[1]])
+    # The sweep's rows are kept under the work folder first, so that a failed check can be rerun with --check-only
+    write_csv(work / "model_temperature.csv", rows, vdd)
+    (work / "models.json").write_text(json.dumps(models, indent=1))
+    check = transistor_check(worst_points(rows), vdd, work, arguments.jobs)
+
+    write_csv(arguments.csv, rows, vdd)
     command = "make model-temperature" if arguments.skew_tables == "feed_table" else \
         "python3 -m model.model_temperature --jobs 2 --skew-tables fit"
-    model_records.write_section("model-temperature", section(rows, fit_errors, vdd, command, arguments.skew_tables, models))
-    (work / "models.json").write_text(json.dumps(models, indent=1))
+    model_records.write_section("model-temperature", section(rows, fit_errors, vdd, command, arguments.skew_tables, models, check))
     print(f"order_faults = {len(order_faults(rows))}")
     print(f"order_faults_p = {len(order_faults(rows, 'code_p'))}")
     print(f"worst_freq_error_pct = {worst_row(rows, 'freq_error_pct')[0]:.2f}")
     print(f"worst_skew_error_pct = {worst_row(rows, 'skew_error_pct')[0]:.2f}")
+    print("\n".join(check_lines(check)))
     return 0
+
+
+def check_only(arguments):
+    """The transistor check of the worst points of a recorded sweep, written under the work folder only."""
+    work, vdd = Path(arguments.work), ring_characterise.VDD
+    check = transistor_check(worst_points(read_csv(arguments.csv)), vdd, work, arguments.jobs)
+    (work / "check" / "worst_points.rst").write_text(check_text(check, vdd) + "\n")
+    print("\n".join(check_lines(check)))
+    return 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("--work", default=str(ROOT / "build" / "model_temperature"))
+    parser.add_argument("--csv", default=str(ROOT / "doc" / "model_temperature.csv"))
+    parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--skew-tables", choices=["feed_table", "fit"], default="feed_table",
+                        help="the skew mode's lists from rtl/feed_table.py, or fitted by records/feed_fit.py")
+    parser.add_argument("--check-only", action="store_true",
+                        help="read the sweep from --csv and run only the worst points on transistors")
+    arguments = parser.parse_args(argv)
+    try:
+        return check_only(arguments) if arguments.check_only else full_run(arguments)
+    except (OSError, ValueError, RuntimeError) as error:
+        print(f"model_temperature: {error}", file=sys.stderr)
+        return 1
 
 
 if __name__ == "__main__":
