@@ -25,7 +25,7 @@ BEGIN = "<!-- results table begins; made by make datasheet-table -->"
 END = "<!-- results table ends -->"
 
 # Sources of benches that simulate no cells
-SOURCES = {"logic": "RTL", "flow": "routed flow", "model": "model against the extracted core", "rules": "drawn layout"}
+SOURCES = {"logic": "RTL", "flow": "routed flow", "model": "model against the extracted core and P detector"}
 
 
 class TableError(ValueError):
@@ -132,7 +132,8 @@ def table_rows(configs, folders):
                 if any(cells[corner] for corner in CORNERS):
                     raise TableError(f"row {row['name']} has values both with and without a corner")
                 cells["tt"] = worst(row, [value for _, value, *_ in found])
-            source = SOURCES.get(bench) or netlist_of(folder / "spec" / bench)
+            # Both drawn blocks have rule rows of the same name, so the block goes with them
+            source = f"drawn {config.stem}" if bench == "rules" else SOURCES.get(bench) or netlist_of(folder / "spec" / bench)
             entries.append({"name": row["name"], "limit": limit(row), **cells, "source": source, "bench": bench})
     return entries
 

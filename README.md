@@ -57,13 +57,20 @@ The current-fed ring moves only about 7% with process at a fixed current, so the
 of the code (142 uA at code 0 down to 102 uA at code 31), fitted by records/feed_fit.py to the recorded ring
 characterisation in doc/ring_frequency.csv.
 
-pb_core is drawn. layout/pb_core.py places the kit's PCells one at a time, with the op-amp's input pair and
-mirror load in ABBA rows, the 16 mirror units in a diode row over a cascode row with the copy unit at the centre
-and dummies at both ends, MS as 12 fingers between dummies, and wide straps on its source and drain. The
-sign-off simulates its extracted netlist (capacitance only, Magic's fingers merged back into multi-finger
-devices by layout/merge_fingers.py), and signoff/pb_core.toml runs DRC, LVS and extraction on it.
+pb_core and pb_pdet are drawn. layout/pb_core.py places the kit's PCells one at a time, with the op-amp's input
+pair and mirror load in ABBA rows, the 16 mirror units in a diode row over a cascode row with the copy unit at the
+centre and dummies at both ends, MS as 12 fingers between dummies, and wide straps on its source and drain.
+layout/pb_pdet.py draws MSP as 12 fingers between dummies in an n-well of its own tied to its source, with wide
+straps on its source and drain, the nine pass units and the copy unit in one row with the copy at the centre and
+their cascodes in the same order above them, both amplifiers' input pairs in common centroid, and the drain
+amplifier with its boosters mirror-symmetric about its axis. Both scripts take their PCell placement, via stacks,
+straps, ties, pins and size check from layout/drawing.py. The sign-off simulates both blocks from their
+extracted netlists (capacitance only, Magic's fingers merged back into multi-finger devices by
+layout/merge_fingers.py), and signoff/pb_core.toml and signoff/pb_pdet.toml run DRC, LVS and extraction on them.
 
 ![pb_core layout](doc/pb_core_layout.png)
+
+![pb_pdet layout](doc/pb_pdet_layout.png)
 
 | Block | File | Content |
 |---|---|---|
@@ -72,7 +79,7 @@ devices by layout/merge_fingers.py), and signoff/pb_core.toml runs DRC, LVS and 
 | pb_output | spice/pb_output.spice | pb_feed with the kit cells buffering DONE and the feed word |
 | pb_core | spice/pb_core.spice, layout/pb_core.py | MS, MC, pb_opamp, detector mirror, VCASP replica, power-down; drawn |
 | pb_opamp | spice/pb_opamp.spice | two-stage Miller op-amp, PMOS input pair, cascoded output stage |
-| pb_pdet | spice/pb_pdet.spice | skew mode's PMOS detector: MSP, cascoded pass device and its 1/9 copy, two-stage source-loop amplifier with an NMOS input pair in weak inversion, gain-boosted folded-cascode drain-loop amplifier with its Miller capacitor on the NMOS sink |
+| pb_pdet | spice/pb_pdet.spice, layout/pb_pdet.py | skew mode's PMOS detector: MSP, cascoded pass device and its 1/9 copy, two-stage source-loop amplifier with an NMOS input pair in weak inversion, gain-boosted folded-cascode drain-loop amplifier with its Miller capacitor on the NMOS sink and a tail diode of its own; drawn |
 | pb_bias | spice/pb_bias.spice | cascoded IREF diode, feed reference sinks |
 | pb_dac | spice/pb_dac.spice | 31 unit sinks, cascoded and steered to CMP_P or VDD |
 | pb_load | spice/pb_load.spice | R_L in rsil and the self-biased VMID generator |
@@ -80,6 +87,21 @@ devices by layout/merge_fingers.py), and signoff/pb_core.toml runs DRC, LVS and 
 | pb_feed | spice/pb_feed.spice | 52.3 uA base leg of 18 units and five binary legs of 2.90 uA units |
 | pb_sar | rtl/pb_sar.sv, flow/pb_sar/ | synchronisers, settle counter, both searches, feed tables, clock gate; placed and routed by the kit's OpenROAD flow |
 | model | model/pb_detector.va | continuous Verilog-A model of both detectors and the DAC for OpenVAF |
+
+The scripts live beside the view they serve:
+
+| Folder | Content |
+|---|---|
+| spice/ | the blocks' hand-written subcircuits |
+| benches/ | the sign-off's decks and the files they include (ring load, IREF source, pb_sar on d_cosim) |
+| measure/ | measurements that the sign-off's benches call (calibration, comparison of dies, top run, loop gain, ring) |
+| records/ | generators of the records in doc/ and their decks, the datasheet table and the bench CPU record |
+| model/ | Verilog-A model, its bench and records, and their decks |
+| layout/ | block drawings, the shared drawing helpers, the finger merge, our rule check and the layout plot |
+| rtl/ | pb_sar, its feed tables and their writer, the logic benches, synthesis and the kit-cell netlister |
+| flow/ | pb_sar's OpenROAD flow configuration and its report |
+| signoff/ | sign-off configurations and the open items |
+| tests/ | tests of our own measurement code, their cases and the planted faults |
 
 ## Results
 
