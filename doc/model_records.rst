@@ -6,8 +6,8 @@ Model records
 Temperature sweep
 -----------------
 
-``python3 -m model.model_temperature --jobs 2 --skew-tables fit`` ran the block extraction of the model bench on transistors (extracted pb_core, every other
-block its schematic) at -40, 27 and 125 C for each of ss, tt, ff, sf and fs at 1.2 V, with wcs passives beside
+``make model-temperature`` ran the block extraction of the model bench on transistors (extracted pb_core and pb_pdet,
+every other block its schematic) at -40, 27 and 125 C for each of ss, tt, ff, sf and fs at 1.2 V, with wcs passives beside
 ss, bcs beside ff and typical passives otherwise. The sense law was fitted to the 27 sense points of the three
 temperatures at once (threshold, slope, DIBL, threshold temperature coefficient and mobility exponent), and
 every other parameter was given a parabola through its three values. The model then ran pb_sar's search at
@@ -38,23 +38,48 @@ In the skew mode the model ran the P search as well, with MSP's law fitted in th
 three temperatures. k_P and the P loops' offsets are from pb_pdet's copy into a compare node held at VMID, k_P with
 a parabola in temperature (0.1082, 0.1088, 0.1091, 0.1094, 0.1096 at 27 C over the processes). The P codes span 2
 to 22. The P codes of ss, tt and ff are distinct and in that order at every temperature. The feed word is the sum
-of the N word of the N code and the P step of the P code, clipped to 0 to 31, from the lists that
-``records/feed_fit.py --skew`` fits, and the typical die uses its own codes in the same tables. The largest error
-in the skew mode is 4.30% (sf at -5 C), where the N mode's is 7.58%.
+of the N word of the N code and the P step of the P code, clipped to 0 to 31, from the lists SKEW_N_WORDS and
+SKEW_P_STEPS of rtl/feed_table.py, and the typical die uses its own codes in the same tables. The largest error in
+the skew mode is 2.95% (sf at 70 C), where the N mode's is 7.58%.
 
 =======  ===============  ===============  ===============  ==========  ==========  ===============
 Process  P code at -40 C  P code at 25 C   P code at 125 C  N mode (%)  Skew (%)    P sense law (%)
 =======  ===============  ===============  ===============  ==========  ==========  ===============
-ss       2 (2.28)         3 (3.87)         7 (7.65)         2.13        2.90        5.52
-tt       6 (6.36)         8 (8.84)         14 (14.01)       0.00        0.00        3.60
-ff       12 (12.82)       16 (16.15)       22 (22.42)       3.03        1.59        2.62
-sf       9 (9.55)         12 (12.49)       18 (18.48)       4.15        4.30        2.96
-fs       4 (4.13)         6 (6.18)         10 (10.59)       7.58        2.08        4.48
+ss       2 (2.29)         3 (3.89)         7 (7.67)         2.13        2.90        5.52
+tt       6 (6.38)         8 (8.86)         14 (14.02)       0.00        0.00        3.60
+ff       12 (12.83)       16 (16.16)       22 (22.42)       3.03        1.59        2.62
+sf       9 (9.31)         12 (12.23)       18 (18.19)       4.15        2.95        2.96
+fs       3 (3.98)         6 (6.00)         10 (10.37)       7.58        2.05        4.48
 =======  ===============  ===============  ===============  ==========  ==========  ===============
 
 The P codes are from the model, with the unquantised code in parentheses. The two error columns give the largest
 frequency error of the process over the sweep in each mode, and the last column the largest error of MSP's law
 against its 27 transistor points.
+
+Worst points on transistors
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The worst point of each mode was run again on transistors at 1.2 V by the skew bench's record variant
+skew_n_mode, which calibrates a typical, an ss, an ff, an sf and an fs die in the skew mode and runs the rings
+of the typical, sf and fs dies at the feed word of each mode. Each temperature ran once, on the extracted core
+and P detector (capacitance only) and the schematics of the other blocks, with
+
+::
+
+    signoff sim signoff/pbias.toml skew_n_mode --corner tt --at vdd=1.2 --at temp=-10 --out build/model_temperature/check/temp_-10
+    signoff sim signoff/pbias.toml skew_n_mode --corner tt --at vdd=1.2 --at temp=70 --out build/model_temperature/check/temp_70
+
+=========  ===========  =========  ====================  ===============  ================
+Mode       Worst point  Model (%)  Model codes           Transistors (%)  Transistor codes
+=========  ===========  =========  ====================  ===============  ================
+N mode     fs at -10 C  -7.58      8 (8.10), 4 (4.85)    -7.38            8, 4 (4.84)
+Skew mode  sf at 70 C   -2.95      6 (6.51), 14 (14.65)  -2.77            6, 14 (14.70)
+=========  ===========  =========  ====================  ===============  ================
+
+The errors are the die's ring frequency against the typical die's at the same point, the model's interpolated in
+the ring characterisation and the transistors' from the calibrated dies' own rings. The codes are the N code and
+the P code, with the unquantised code in parentheses where the bench gives one. The runs took 442 s of CPU, the
+user and system time of signoff sim and the simulations it started.
 
 .. model-temperature ends
 

@@ -362,8 +362,8 @@ def section(rows, fit_errors, vdd, command, tables_source, models, check):
     return f"""Temperature sweep
 -----------------
 
-``{command}`` ran the block extraction of the model bench on transistors (extracted pb_core, every other
-block its schematic) at -40, 27 and 125 C for each of ss, tt, ff, sf and fs at {vdd:g} V, with wcs passives beside
+``{command}`` ran the block extraction of the model bench on transistors (extracted pb_core and pb_pdet,
+every other block its schematic) at -40, 27 and 125 C for each of ss, tt, ff, sf and fs at {vdd:g} V, with wcs passives beside
 ss, bcs beside ff and typical passives otherwise. The sense law was fitted to the 27 sense points of the three
 temperatures at once (threshold, slope, DIBL, threshold temperature coefficient and mobility exponent), and
 every other parameter was given a parabola through its three values. The model then ran pb_sar's search at
