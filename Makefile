@@ -116,7 +116,7 @@ datasheet-table:
 
 # CPU seconds of every bench at every corner, recorded in doc/bench_cpu.csv
 bench-cpu: all
-	$(PYTHON) -m records.bench_cpu signoff/pbias.toml signoff/pb_core.toml --jobs 4 --cores 2
+	$(PYTHON) -m records.bench_cpu signoff/pbias.toml signoff/pb_core.toml signoff/pb_pdet.toml --jobs 4 --cores 2
 
 # CPU time of one whole-circuit run (calibration and ring) at typical
 time-top: all

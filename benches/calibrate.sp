@@ -48,10 +48,11 @@ set wr_vecnames
 set wr_singlescale
 save v(pg) v(clk) v(en_det) v(en_pdet) v(done) v(dac4) v(dac3) v(dac2) v(dac1) v(dac0) v(code4) v(code3) v(code2) v(code1) v(code0) v(codep4) v(codep3) v(codep2) v(codep1) v(codep0) v(feed4) v(feed3) v(feed2) v(feed1) v(feed0) v(xdetect.cmp_p) v(xdetect.vmid) v(xdetect.xcore.vcasp) v(xdetect.xcore.xoa_pb) v(xdetect.xcmp.nb) v(xdetect.xpdet.vcasp) v(xdetect.xpdet.vcn)
 * A relative tolerance of 1e-3 halves the run and moved the unquantised code by 0.003 LSB at tt. The
-* trapezoidal rule, damped a little as in the top bench, and a 5 ns step limit take 40% off again and gave the
-* same code, cycle count and unquantised code within 0.001 LSB as gear at 2 ns at ss, -40 C and 1.08 V.
+* trapezoidal rule, damped a little as in the top bench, takes a third off again and gave the same code, cycle
+* count and unquantised code within 0.001 LSB as gear at ss, -40 C and 1.08 V. The step limit stays at 2 ns,
+* since at 5 ns a mismatch sample at ss_cold stopped 26 cycles after power-good with either rule.
 option reltol=1e-3 method=trap xmu=0.45
-tran 0.2n $&stop 0 5n
+tran 0.2n $&stop 0 2n
 let cmp_p = v(xdetect.cmp_p)
 let vmid = v(xdetect.vmid)
 let vcasp = v(xdetect.xcore.vcasp)

@@ -126,6 +126,12 @@ undamped rule lets such a stiff node ring from step to step. Fix: a little dampi
 uses the rule. The run then finished in 420 s of CPU, where gear at the same tolerance took 593 s, and a ring
 read 0.4% below a gear run at 1e-4 in place of 0.2%.
 
+**Mismatch sample stopped 26 cycles after power-good.** With a 5 ns step limit in the calibration bench,
+sample 17 of a 20-sample mismatch run at ss_cold stopped at 3.65 us with 'timestep too small' and no node named.
+The damped trapezoidal rule, more damping, a tolerance of 5e-4, gear and 1e12 ohm shunts on every node all
+stopped at the same instant, while both rules ran through with a 2 ns limit. Fix: the calibration bench keeps
+its 2 ns step limit, which costs about a third more CPU in a calibration than 5 ns.
+
 **Planted drain-loop fault broke LVS.** Once pb_pdet was drawn, the drain-loop fault had to be made in the
 layout as well. A first cut entered the Miller capacitor 14u by 1.4u in both, but the layout reaches the
 capacitor's plates at fixed heights, so the shorter plate left DP and SG open and the fault failed the

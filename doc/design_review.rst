@@ -175,3 +175,45 @@ W5   make plots needed matplotlib, which nothing installed       Minor     make 
 W6   Power-good raised at 60% of the supply ramp leaves pb_sar   Minor     None needed. The kit-cell netlist resets on the level,  datasheet, calibration sequence
      on d_cosim unknown, since its reset is an edge                        and only the co-simulation model differs
 ===  ==========================================================  ========  ======================================================  =============================================
+
+Review of the landed skew mode
+------------------------------
+
+These came from a reading of the landed design and from runs that the sign-off did not make. The figures are
+from the sign-off's runs on the extracted pb_core and pb_pdet unless the row says otherwise.
+
+===  ==========================================================  ========  ======================================================  =============================================
+No.  Failing case                                                Severity  Fix, or reason for none                                 Covered by
+===  ==========================================================  ========  ======================================================  =============================================
+S1   The drain amplifier's two gain-boost loops are feedback     Serious   A bench breaks each loop at its folding cascode's gate  pbooster bench, rows p_booster1_phase_margin
+     amplifiers, and only a scratch run had measured them                  in a copy of the netlist and reads it with Tian's       and p_booster2_phase_margin (every corner,
+                                                                           probe. The worst margins are 59.7 and 60.5 degrees, at  -40 and 125 C, 1.08 and 1.32 V)
+                                                                           ff_hot, -40 C and 1.32 V
+S2   The drain amplifier's tail and booster tails had about      Minor     A tail diode of their own fed by one DAC unit, at 70    ptail bench, row p_tail_margin
+     0.32 V across them at ss, 125 C and 1.08 V against 0.34 V             to 80 mV of overdrive, and a 2u enable switch. The
+     needed, the booster tails 18 mV inside triode                         least margin is 161.8 mV, at ss_cold, -40 C, 1.08 V
+S3   The clean-clone CI took 1,907 s of wall time and 9,848 s    Serious   The long runs use the trapezoidal rule with a little    .ci/run on a clean clone, doc/bench_cpu.csv
+     of CPU against 30 minutes and 2 CPU-hours, and the last               damping, the top, feed and comparator benches a
+     17 minutes ran one top run alone                                      longer step limit, the two longest runs start first,
+                                                                           and pb_sar runs as kit cells only where a row counts
+                                                                           its current (below)
+S4   Mismatch away from typical: 2.06% frequency sigma in the    Minor     A record of the mismatch bench at ss_cold and ff_hot,   make mismatch-corners (doc/mismatch_corners.rst),
+     N mode at ss_cold, a P code sigma of 0.68 LSB at ff_hot,              20 samples each, given in the datasheet beside tt's     datasheet
+     and CI's own draw at 86% of the code row                              (MISMATCH_SUMMARY)
+S5   The model's temperature record gave -4.30% at sf and -5 C   Minor     The record runs its worst point of each mode on         make model-temperature (doc/model_records.rst)
+     in the skew mode where the transistors give -2.13%, so its            transistors and prints both. On the extracted P
+     worst figure was the model's quantisation                             detector the worst points are fs at -10 C in the N
+                                                                           mode (model -7.58%, transistors -7.38%) and sf at 70 C
+                                                                           in the skew mode (-2.95% and -2.77%), each with the
+                                                                           same codes
+S6   scripts/ mixed measurements, records, the model bench,      Minor     Rooms by view (measure, records, model, layout, rtl,    make test, .ci/run
+     layout helpers and the flow report, and the drawing                   flow), record and model decks out of benches/, and the
+     helpers sat inside layout/pb_core.py                                  drawing helpers in layout/drawing.py, which pb_core
+                                                                           and pb_pdet import. pb_core's GDS is unchanged (XOR)
+===  ==========================================================  ========  ======================================================  =============================================
+
+pb_sar runs as the kit's cells in the top and top_skew benches at tt, where supply_calibrating, supply_running
+and the skew mode's three supply rows count its current, and on its RTL through d_cosim everywhere else,
+including the top bench at ss_cold and ff_hot, where no supply row applies. The kit cells are 216 PSP
+instances, and a top run at ss_cold took 565 s of CPU with them (earlier record, gear at 5e-4) against 109 s
+on the RTL. At tt the top run takes TOP_TT s and top_skew TOP_SKEW s with the cells.

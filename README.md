@@ -106,14 +106,15 @@ The scripts live beside the view they serve:
 ## Results
 
 The table gives every row of the specification with its limit and the worst value at each corner, from the
-`signoff run` of signoff/pbias.toml and signoff/pb_core.toml in one `.ci/run` on a clean clone, both SIGNOFF
-PASS. It is written by
-`make datasheet-table` (records/datasheet_table.py), which also writes the same table into the datasheet. The
+`signoff run` of signoff/pbias.toml, signoff/pb_core.toml and signoff/pb_pdet.toml in one `.ci/run` on a clean
+clone, all SIGNOFF PASS. It is written by `make datasheet-table` (records/datasheet_table.py), which also writes
+the same table into the datasheet. The
 corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, wcs passives) and ff_hot (ff, 1.32 V, 125 C, bcs
 passives). A row run at -40 and 125 C or at 1.08 and 1.32 V gives the worst of those points, and a row with a
 range gives its least and greatest value. The logic and flow rows have no corner and stand under tt. In the
-Source column, "extracted core" means that pb_core is its extracted layout (capacitance only) and every other
-block its schematic, and "schematic" that the bench holds no pb_core.
+Source column, "extracted core and P detector" means that pb_core and pb_pdet are their extracted layouts
+(capacitance only) and every other block its schematic, "extracted core" or "extracted P detector" that the
+bench holds only that drawn block, and "schematic" that it holds neither.
 
 <!-- results table begins; made by make datasheet-table -->
 | Row | Limit | tt | ss_cold | ff_hot | Source | Bench |
@@ -174,7 +175,11 @@ The drawn core itself (signoff/pb_core.toml, SIGNOFF PASS) is DRC-clean in the k
 schematic in LVS (59 devices, 8 ports), measures 100.6 by 67.6 um with 369 fF of extracted wiring, and delivers
 a copy current of 11.1 uA at tt, 3.05 uA at ss_cold and 28.2 uA at ff_hot. Our own measurement of the LU.b and
 wide-metal spacing rules finds no violation. The straps on MS's source and drain are estimated at 0.35 and
-0.22 ohm across the fingers (layout/pb_core.py prints them).
+0.22 ohm across the fingers (layout/pb_core.py prints them). The drawn P detector (signoff/pb_pdet.toml, SIGNOFF
+PASS) is DRC-clean, matches its schematic in LVS (94 devices, 10 ports), measures 126.2 by 58.9 um (7,434 um2)
+with 546 fF of extracted wiring, and delivers a copy current of 13.9 uA at tt, 3.55 uA at ss_cold and 35.9 uA at
+ff_hot. Its straps on MSP's source and drain are estimated at 0.35 and 0.22 ohm, and our rule check finds no
+violation there either.
 
 The sense current at VGS 0.6 V and VDS 0.3 V spans 48.7 uA (ss, -40 C) to 449.9 uA (ff, 125 C), 9.2 times,
 and is 177.4 uA at tt and 27 C (doc/sense_current.rst, sense bench). The P detector's MSP carries 31.8 uA (ss,
@@ -182,13 +187,16 @@ and is 177.4 uA at tt and 27 C (doc/sense_current.rst, sense bench). The P detec
 is one ninth of that. The supply current at ff_hot is given for information only, since the limit applies at
 typical.
 
-In the skew mode the P loops keep at least 66.2 dB of amplifier gain and 65.5 degrees of phase margin at every
-corner, both temperature ends and both supplies (ploop bench, schematic P detector), the drain loop crossing over
-3.6 to 4.7 times higher than the source loop. The sf and fs dies' rings land within 1.68% of a typical die's at
-1.08 and 1.32 V and -40, 27 and 125 C, where the N mode's tables leave fs up to 5.33% slow (skew bench, and the
-record bench skew_n_mode for the N-mode figures; the datasheet has each point). A skew-mode calibration takes
-37.3 cycles, and at tt the supply draws 341.3 uA in the N search (the P amplifiers' bias included), 271.9 uA in
-the P search and 15.4 uA after it (top_skew bench, pb_sar as kit cells). With SKEW low every locked row holds.
+In the skew mode the P loops keep at least 66.2 dB of amplifier gain and 66.9 degrees of phase margin at every
+corner, both temperature ends and both supplies on the extracted P detector (ploop bench), where the schematic
+gave 66.2 dB and 65.7 degrees. The drain loop crosses over 3.3 to 4.5 times higher than the source loop. The two
+gain-boost loops of the drain amplifier keep at least 59.7 and 60.5 degrees on the extraction (pbooster bench,
+63.9 and 64.8 degrees on the schematic), both at ff_hot, -40 C and 1.32 V, and the drain amplifier's tails stay
+at least 161.8 mV above their saturation voltage, at ss_cold, -40 C and 1.08 V (ptail bench). The sf and fs
+dies' rings land within 1.89% of a typical die's at 1.08 and 1.32 V and -40, 27 and 125 C, against up to 2.03%
+with the typical die's feed word (skew bench; the datasheet has each point). A skew-mode calibration takes
+37.3 cycles, and at tt the supply draws 342.2 uA in the N search (the P amplifiers' bias included), 275.7 uA in
+the P search and 15.3 uA after it (top_skew bench, pb_sar as kit cells). With SKEW low every locked row holds.
 
 The mismatch bench calibrates each of its 30 samples in the skew mode, whose N search is the N mode's, and runs
 the sample's ring at the feed word of each mode. CI's draw gave a code sigma of 0.571 LSB (unquantised 0.420), a
@@ -203,14 +211,18 @@ The Verilog-A model now holds both detectors. It found the same N and P codes as
 corner: N codes 7, 1 and 17 and P codes 8, 2 and 22 at tt, ss_cold and ff_hot (model bench). On the model, the
 code's mismatch sigma from 4,200 samples at tt is 0.491 LSB, with a 95% interval of 0.480 to 0.501 LSB. Over
 -40 to 125 C at 1.2 V the worst frequency error is 3.03% among ss, tt and ff and 7.58% at fs in the N mode, and
-2.90% at ss, 1.59% at ff, 4.30% at sf and 2.08% at fs in the skew mode (doc/model_records.rst). pb_sar routes
+2.90% at ss, 1.59% at ff, 2.95% at sf and 2.05% at fs in the skew mode (doc/model_records.rst, model fitted to
+block runs on the extracted core and P detector). The record runs the worst point of each mode again on
+transistors: fs at -10 C gives -7.58% on the model and -7.38% on transistors in the N mode, and sf at 70 C gives
+-2.95% and -2.77% in the skew mode, with the same codes. pb_sar routes
 with no violation through the kit's OpenROAD flow, with a worst setup slack of 8.655 ns and a worst hold slack
 of 0.0995 ns over the slow and fast corners (doc/flow.rst). The datasheet, doc/datasheet.rst, gives the rest.
 
-The five planted faults are caught: a small Miller capacitor in the op-amp fails loop_phase_margin, one unit too
-many in bit 4 of the DAC fails dac_step, the P detector's drain-loop Miller capacitor left out fails
-p_drain_phase_margin, a code register loaded before the last decision fails logic_bench, and an open copy source
-in the drawn core fails LVS.
+The six planted faults are caught: a small Miller capacitor in the op-amp fails loop_phase_margin, one unit too
+many in bit 4 of the DAC fails dac_step, the P detector's drain-loop Miller capacitor left out of its schematic and
+layout fails p_drain_phase_margin on the extraction, a code register loaded before the last decision fails
+logic_bench, an open copy source in the drawn core fails LVS, and an open sense tap in the drawn P detector
+fails LVS.
 
 That `.ci/run` took 1,907 s of wall time and 9,848 s of CPU (user and system) on 8 cores, above the project's
 30-minute aim and 2-hour CPU budget, which stays open in signoff/pending (ci_run_cost). The top bench now
@@ -227,8 +239,9 @@ supply_calibrating, whose limit applies at tt alone; its CPU time is recorded al
 
 The project needs the `signoff` tool (installed on the machine at /usr/local/bin/signoff), ngspice 45, Icarus
 Verilog, Yosys, Magic, Netgen, KLayout with its Python module (found through PYTHON_EXE), OpenVAF, OpenROAD with
-its flow scripts under FLOW_HOME and the IHP SG13G2 kit under PDK_ROOT. Only a last line of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that every
-failure stands in signoff/pending.
+its flow scripts under FLOW_HOME and the IHP SG13G2 kit under PDK_ROOT. Only a last line of SIGNOFF PASS from
+`signoff run` is signed off; SIGNOFF OPEN means that every failure stands in signoff/pending. Scripts run from
+the project's root as `python3 -m ROOM.NAME` (for example `python3 -m measure.comp`).
 
 The whole-circuit bench at typical:
 
@@ -238,12 +251,14 @@ The tests:
 
     make test
 
-`make all` synthesises pb_sar, draws pb_core (`make layout`), extracts it (`make extracted`), runs pb_sar through
-the OpenROAD flow (`make flow`) and compiles the Verilog-A model (`make model`). `make signoff` runs the whole
-sign-off of signoff/pbias.toml, and `signoff run signoff/pb_core.toml` that of the drawn core. `make time-top`
+`make all` synthesises pb_sar, draws pb_core and pb_pdet (`make layout`), extracts them (`make extracted`), runs
+pb_sar through the OpenROAD flow (`make flow`) and compiles the Verilog-A model (`make model`). `make signoff`
+runs the whole sign-off of signoff/pbias.toml, and `signoff run signoff/pb_core.toml` and
+`signoff run signoff/pb_pdet.toml` those of the drawn blocks. `make time-top`
 times one whole-circuit run and `make bench-cpu` every bench at every corner. `make sense-sweep`,
 `make ring-characterise`, `make feed-fit`, `make crossings`, `make startup-records`, `make linearity`,
-`make cmp-noise`, `make model-temperature`, `make model-montecarlo` and `make layout-png` remake the records in
+`make cmp-noise`, `make mismatch-corners`, `make model-temperature`, `make model-montecarlo` and `make layout-png`
+remake the records in
 doc/, `make plots` the datasheet's plots from them (it installs matplotlib first, which nothing else needs), and `make datasheet-table` the results tables of the
 datasheet and this file from the last sign-off runs. .ci/run installs what it uses, runs `make test` and then
 `signoff run` on every configuration in signoff/, and prints signoff/pending.
@@ -254,5 +269,6 @@ and the runs that cover them), doc/design_notes.rst
 (the block benches at the crossings of the ranges), doc/startup_records.rst (a restart after a power-good drop
 and the comparator's start on the non-quasi-static model), doc/flow.rst (pb_sar through the OpenROAD flow),
 doc/linearity.rst (DNL and INL of the DAC and the feed), doc/cmp_noise.rst (the comparator's noise estimate),
-doc/model_records.rst (the model's temperature sweep and Monte Carlo) and doc/bench_cpu.csv (CPU seconds of
-every bench).
+doc/model_records.rst (the model's temperature sweep, its worst points on transistors and the Monte Carlo),
+doc/mismatch_corners.rst (the mismatch bench at ss_cold and ff_hot) and doc/bench_cpu.csv (CPU seconds of every
+bench).
