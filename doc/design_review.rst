@@ -198,8 +198,11 @@ S3   The clean-clone CI took 1,907 s of wall time and 9,848 s    Serious   The l
                                                                            and pb_sar runs as kit cells only where a row counts
                                                                            its current (below)
 S4   Mismatch away from typical: 2.06% frequency sigma in the    Minor     A record of the mismatch bench at ss_cold and ff_hot,   make mismatch-corners (doc/mismatch_corners.rst),
-     N mode at ss_cold, a P code sigma of 0.68 LSB at ff_hot,              20 samples each, given in the datasheet beside tt's     datasheet
-     and CI's own draw at 86% of the code row                              (MISMATCH_SUMMARY)
+     N mode at ss_cold, a P code sigma of 0.68 LSB at ff_hot,              20 samples each, given in the datasheet beside tt's.    datasheet (Mismatch, Known limits)
+     and CI's own draw at 86% of the code row                              The ring spreads stay at 1.1 to 1.6% of the mean. At
+                                                                           ff_hot both code sigmas are 0.671 LSB, just above the
+                                                                           0.667 LSB that the rows allow at tt, and the datasheet
+                                                                           says so. No mend was made, since the rows apply at tt
 S5   The model's temperature record gave -4.30% at sf and -5 C   Minor     The record runs its worst point of each mode on         make model-temperature (doc/model_records.rst)
      in the skew mode where the transistors give -2.13%, so its            transistors and prints both. On the extracted P
      worst figure was the model's quantisation                             detector the worst points are fs at -10 C in the N

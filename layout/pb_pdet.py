@@ -823,18 +823,9 @@ def supplies(d, ch, low, left, right):
     d.pin("Metal3", 0.5, YP1 - 1.0, 2.5, YP1 + 1.6, "VSS")
 
     # inputs on Metal3 trunks
-    for x, net in ((3.0, "EN"), (3.8, "ENB"), (4.6, "NBIAS"), (5.4, "VREF_G"), (6.2, "VREF_D")):
-        ys = []
-        for c in (ch, low):
-            if net in c.tracks:
-                c.reach(net, x)
-                ys.append(c.tracks[net])
-        y1, y2 = min(ys) - 0.6, max(ys) + 0.6
-        d.vwire("Metal3", x, y1, y2, net)
-        d.pin("Metal3", x - 0.15, y1, x + 0.15, y2, net)
-        for y in ys:
-            d.via(x, y, "Metal3", "Metal4", net)
-    for x, net in ((right + 2.0, "BIAS_EN"), (right + 2.8, "BIAS_ENB")):
+    inputs = ((3.0, "EN"), (3.8, "ENB"), (4.6, "NBIAS"), (5.4, "VREF_G"), (6.2, "VREF_D"),
+              (right + 2.0, "BIAS_EN"), (right + 2.8, "BIAS_ENB"))
+    for x, net in inputs:
         ys = []
         for c in (ch, low):
             if net in c.tracks:

@@ -1,7 +1,5 @@
 import json
-import os
 import subprocess
-import sys
 from pathlib import Path
 
 import pytest
@@ -36,25 +34,6 @@ except Exception as error:
 """
 
 GOOD = {"XM1": ["nmos", "12u", "0.13u", 12], "XMP": ["pmos", "16u", "0.5u", 4], "XC1": ["cmim", "3.6u", "3.6u", 1]}
-
-
-def has_klayout(python):
-    if not python:
-        return False
-    try:
-        result = subprocess.run([python, "-c", "import klayout.db"], capture_output=True, timeout=60)
-    except OSError:
-        return False
-    return result.returncode == 0
-
-
-@pytest.fixture(scope="module")
-def python():
-    """An interpreter with klayout.db; none found is a failure, not a skip."""
-    for candidate in (os.environ.get("PYTHON_EXE"), "/opt/eda/bin/python3", sys.executable):
-        if has_klayout(candidate):
-            return candidate
-    pytest.fail("no Python with the klayout module: set PYTHON_EXE to /opt/eda/bin/python3")
 
 
 def run(python, case, **args):

@@ -1,9 +1,7 @@
 import json
-import os
 import random
 import re
 import subprocess
-import sys
 from pathlib import Path
 
 import pytest
@@ -41,25 +39,6 @@ if spec["child"]:
         top.insert(db.DCellInstArray(child.cell_index(), db.DTrans(db.DVector(dx, dy))))
 layout.write(path)
 """
-
-
-def has_klayout(python):
-    if not python:
-        return False
-    try:
-        result = subprocess.run([python, "-c", "import klayout.db"], capture_output=True, timeout=60)
-    except OSError:
-        return False
-    return result.returncode == 0
-
-
-@pytest.fixture(scope="module")
-def python():
-    """An interpreter with klayout.db; none found is a failure, not a skip."""
-    for candidate in (os.environ.get("PYTHON_EXE"), "/opt/eda/bin/python3", sys.executable):
-        if has_klayout(candidate):
-            return candidate
-    pytest.fail("no Python with the klayout module: set PYTHON_EXE to /opt/eda/bin/python3")
 
 
 def draw(python, path, shapes, child=None, offset=(0, 0), top="pb_test"):
