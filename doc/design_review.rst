@@ -218,5 +218,6 @@ S6   scripts/ mixed measurements, records, the model bench,      Minor     Rooms
 pb_sar runs as the kit's cells in the top and top_skew benches at tt, where supply_calibrating, supply_running
 and the skew mode's three supply rows count its current, and on its RTL through d_cosim everywhere else,
 including the top bench at ss_cold and ff_hot, where no supply row applies. The kit cells are 216 PSP
-instances, and a top run at ss_cold took 565 s of CPU with them (earlier record, gear at 5e-4) against 109 s
-on the RTL. At tt the top run takes TOP_TT s and top_skew TOP_SKEW s with the cells.
+instances, and a top run at ss_cold took 565 s of CPU with them (earlier record, gear at 5e-4). Now the top run
+takes 290 s and top_skew 450 s with the cells at tt, and the top runs at ss_cold and ff_hot take 97 and 87 s on
+the RTL (doc/bench_cpu.csv).

@@ -3,7 +3,7 @@
 
 With --run (and --skew for the skew mode) the script runs the top bench itself from $SIGNOFF_HEADER and
 $SIGNOFF_NETLIST as a command bench. At the typical corner pb_sar runs as the kit's cells, whose supply current
-the rows there count. At the other corners it runs on Icarus through d_cosim, which cost a tenth of the CPU.
+the rows there count. At the other corners it runs on Icarus through d_cosim, at about a sixth of the CPU.
 """
 
 import argparse

@@ -119,56 +119,62 @@ bench holds only that drawn block, and "schematic" that it holds neither.
 <!-- results table begins; made by make datasheet-table -->
 | Row | Limit | tt | ss_cold | ff_hot | Source | Bench |
 |---|---|---|---|---|---|---|
-| function_typical | 50 to 150 uA | 121.6 |  |  | extracted core | top |
-| function_corners | 50 to 150 uA | 121.6 | 138.5 | 112.4 | extracted core | top |
+| function_typical | 50 to 150 uA | 121.7 |  |  | extracted core and P detector | top |
+| function_corners | 50 to 150 uA | 121.7 | 138.7 | 112.4 | extracted core and P detector | top |
 | opamp_gain | at least 60 dB | 75.46 | 73.33 | 76.5 | extracted core | loop |
 | loop_phase_margin | at least 55 deg | 78.41 | 81.33 | 75.11 | extracted core | loop |
 | feed_supply | at most 3 % | 0.5634 | 0.5608 | 0.6617 | schematic | feed |
-| code_order | at least 1 LSB |  | 3 | 5 | extracted core | comp |
-| code_mismatch | at most 0.667 LSB | 0.5713 |  |  | extracted core | mismatch |
-| calibration_cycles | at most 40 cycles | 20.3 | 20.31 | 20.3 | extracted core | top |
-| startup | at least 1 cycles | 11 | 11 | 9 | extracted core | top |
-| frequency_spread | at most 12 % |  | 3.95 | 3.25 | extracted core | comp |
-| frequency_spread_stretch | at most 8 % |  | 3.95 | 3.25 | extracted core | comp |
-| frequency_spread_uncompensated | printed |  | 6.3 to 8.8 | 7.32 to 8.8 | extracted core | comp |
-| supply_calibrating | at most 400 uA | 316.9 |  |  | extracted core | top |
-| supply_running | at most 40 uA | 15.41 |  |  | extracted core | top |
-| model_agreement | at most 1 LSB | 0 | 0 | 0 | model against the extracted core | model |
+| code_order | at least 1 LSB |  | 3 | 5 | extracted core and P detector | comp |
+| code_mismatch | at most 0.667 LSB | 0.5683 |  |  | extracted core and P detector | mismatch |
+| calibration_cycles | at most 40 cycles | 20.3 | 20.3 | 20.3 | extracted core and P detector | top |
+| startup | at least 1 cycles | 11 | 11 | 9 | extracted core and P detector | top |
+| frequency_spread | at most 12 % |  | 4.1 | 3.41 | extracted core and P detector | comp |
+| frequency_spread_stretch | at most 8 % |  | 4.1 | 3.41 | extracted core and P detector | comp |
+| frequency_spread_uncompensated | printed |  | 6.48 to 9 | 7.5 to 9.07 | extracted core and P detector | comp |
+| supply_calibrating | at most 400 uA | 317.3 |  |  | extracted core and P detector | top |
+| supply_running | at most 40 uA | 15.44 |  |  | extracted core and P detector | top |
+| model_agreement | at most 1 LSB | 0 | 0 | 0 | model against the extracted core and P detector | model |
 | logic_bench | at most 0 | 0 |  |  | RTL | logic |
 | logic_reset | at most 0 | 0 |  |  | RTL | logic |
 | flow_setup_slack | at least 0 ns | 8.655 |  |  | routed flow | flow |
 | flow_hold_slack | at least 0 ns | 0.0995 |  |  | routed flow | flow |
 | flow_route_violations | at most 0 | 0 |  |  | routed flow | flow |
-| frequency_after_drift | at most 12 % |  | 9.86 | 10.2 | extracted core | drift |
+| frequency_after_drift | at most 12 % |  | 10.03 | 10.51 | extracted core and P detector | drift |
 | comparator_decisions | at most 0 | 0 | 0 | 0 | schematic | cmp |
 | feed_range | 50 to 150 uA | 52.28 to 143.7 | 50.36 to 139.1 | 53.36 to 148.7 | schematic | feed |
 | copy_compliance | at least 0.1 V |  |  | 0.2687 | extracted core | headroom |
 | ring_start_equal_sides | at least 2 periods | 3 | 3 | 4 | schematic | ring_start |
 | dac_step | at most 0.5 LSB | 0.0002607 | 0.00123 | 0.0001467 | schematic | dac |
-| p_source_gain | at least 60 dB | 67.5 | 66.22 | 68.42 | schematic | ploop |
-| p_source_phase_margin | at least 55 deg | 69.99 | 74.75 | 65.54 | schematic | ploop |
-| p_drain_gain | at least 60 dB | 69.91 | 70.91 | 66.79 | schematic | ploop |
-| p_drain_phase_margin | at least 55 deg | 72.11 | 72.62 | 69.78 | schematic | ploop |
-| p_code_order | at least 1 LSB | 4 |  |  | extracted core | skew |
-| p_code_mismatch | at most 0.667 LSB | 0.504 |  |  | extracted core | mismatch |
-| skew_frequency_spread | at most 8 % | 1.68 |  |  | extracted core | skew |
-| skew_frequency_spread_stretch | at most 4 % | 1.68 |  |  | extracted core | skew |
-| skew_frequency_spread_uncompensated | printed | 1.46 to 1.73 |  |  | extracted core | skew |
-| skew_frequency_ss_cold | at most 12 % | 3.39 |  |  | extracted core | skew |
-| skew_frequency_ff_hot | at most 12 % | 3.1 |  |  | extracted core | skew |
-| skew_calibration_cycles | at most 40 cycles | 37.3 |  |  | extracted core | skew |
-| skew_startup | at least 1 cycles | 9 |  |  | extracted core | skew |
-| skew_startup_p | at least 1 cycles | 7 |  |  | extracted core | skew |
-| skew_supply_n_search | at most 400 uA | 341.3 |  |  | extracted core | top_skew |
-| skew_supply_p_search | at most 400 uA | 271.9 |  |  | extracted core | top_skew |
-| skew_supply_running | at most 40 uA | 15.43 |  |  | extracted core | top_skew |
-| skew_top_cycles | at most 40 cycles | 37.3 |  |  | extracted core | top_skew |
-| frequency_mismatch | at most 0.02 | 0.01676 |  |  | extracted core | mismatch |
-| frequency_mismatch_skew | at most 0.02 | 0.01045 |  |  | extracted core | mismatch |
-| model_p_agreement | at most 1 LSB | 0 | 0 | 0 | model against the extracted core | model |
+| p_source_gain | at least 60 dB | 67.52 | 66.22 | 68.47 | extracted P detector | ploop |
+| p_source_phase_margin | at least 55 deg | 71.18 | 75.8 | 66.87 | extracted P detector | ploop |
+| p_drain_gain | at least 60 dB | 70.28 | 71.43 | 67.05 | extracted P detector | ploop |
+| p_drain_phase_margin | at least 55 deg | 70.72 | 71.86 | 67.66 | extracted P detector | ploop |
+| p_booster1_phase_margin | at least 55 deg | 61.74 | 63.35 | 59.72 | extracted P detector | pbooster |
+| p_booster2_phase_margin | at least 55 deg | 62.72 | 64.41 | 60.54 | extracted P detector | pbooster |
+| p_tail_margin | at least 50 mV | 199.5 | 161.8 | 239 | extracted P detector | ptail |
+| p_code_order | at least 1 LSB | 4 |  |  | extracted core and P detector | skew |
+| p_code_mismatch | at most 0.667 LSB | 0.4983 |  |  | extracted core and P detector | mismatch |
+| skew_frequency_spread | at most 8 % | 1.89 |  |  | extracted core and P detector | skew |
+| skew_frequency_spread_stretch | at most 4 % | 1.89 |  |  | extracted core and P detector | skew |
+| skew_frequency_spread_uncompensated | printed | 1.67 to 2.03 |  |  | extracted core and P detector | skew |
+| skew_frequency_ss_cold | at most 12 % | 3.6 |  |  | extracted core and P detector | skew |
+| skew_frequency_ff_hot | at most 12 % | 3.28 |  |  | extracted core and P detector | skew |
+| skew_calibration_cycles | at most 40 cycles | 37.3 |  |  | extracted core and P detector | skew |
+| skew_startup | at least 1 cycles | 9 |  |  | extracted core and P detector | skew |
+| skew_startup_p | at least 1 cycles | 7 |  |  | extracted core and P detector | skew |
+| skew_supply_n_search | at most 400 uA | 342.2 |  |  | extracted core and P detector | top_skew |
+| skew_supply_p_search | at most 400 uA | 275.7 |  |  | extracted core and P detector | top_skew |
+| skew_supply_running | at most 40 uA | 15.34 |  |  | extracted core and P detector | top_skew |
+| skew_top_cycles | at most 40 cycles | 37.3 |  |  | extracted core and P detector | top_skew |
+| frequency_mismatch | at most 0.02 | 0.01536 |  |  | extracted core and P detector | mismatch |
+| frequency_mismatch_skew | at most 0.02 | 0.01053 |  |  | extracted core and P detector | mismatch |
+| model_p_agreement | at most 1 LSB | 0 | 0 | 0 | model against the extracted core and P detector | model |
 | copy_current | 2 to 40 uA | 11.11 | 3.049 | 28.19 | extracted core | core_sense |
-| lub_violations | at most 0 | 0 |  |  | drawn layout | rules |
-| wide_metal_spacing | at most 0 | 0 |  |  | drawn layout | rules |
+| lub_violations | at most 0 | 0 |  |  | drawn pb_core | rules |
+| wide_metal_spacing | at most 0 | 0 |  |  | drawn pb_core | rules |
+| p_copy_current | 2 to 40 uA | 13.94 | 3.551 | 35.92 | extracted P detector | pdet_block |
+| lub_violations | at most 0 | 0 |  |  | drawn pb_pdet | rules |
+| wide_metal_spacing | at most 0 | 0 |  |  | drawn pb_pdet | rules |
 <!-- results table ends -->
 
 The drawn core itself (signoff/pb_core.toml, SIGNOFF PASS) is DRC-clean in the kit's KLayout deck, matches its
@@ -199,13 +205,15 @@ with the typical die's feed word (skew bench; the datasheet has each point). A s
 the P search and 15.3 uA after it (top_skew bench, pb_sar as kit cells). With SKEW low every locked row holds.
 
 The mismatch bench calibrates each of its 30 samples in the skew mode, whose N search is the N mode's, and runs
-the sample's ring at the feed word of each mode. CI's draw gave a code sigma of 0.571 LSB (unquantised 0.420), a
-P code sigma of 0.504 LSB (unquantised 0.293), and a ring frequency sigma of 1.68% of its mean in the N mode
-and 1.05% in the skew mode, so 3 sigma is 5.0% and 3.1% against the 6% the frequency rows allow. Every skew-mode
-sample got feed word 27, so its spread is that of the feed mirror and the ring. The ring runs leave the detectors
-out and draw their own mismatch from the sample's seed, so pb_bias, which both runs hold, gets two independent
-draws. Before the skew mode, the N-mode mismatch bench gave code sigmas of 0.547, 0.521 and 0.498 LSB with seeds
-7, 11 and 23.
+the sample's ring at the feed word of each mode. CI's draw gave a code sigma of 0.568 LSB (unquantised 0.441), a
+P code sigma of 0.498 LSB (unquantised 0.309), and a ring frequency sigma of 1.54% of its mean in the N mode and
+1.05% in the skew mode, so 3 sigma is 4.6% and 3.2% against the 6% the frequency rows allow. The ring runs
+leave the detectors out and draw their own mismatch from the sample's seed, so pb_bias, which both runs hold,
+gets two independent draws. The same bench at ss_cold and ff_hot, 20 samples each (`make mismatch-corners`,
+doc/mismatch_corners.rst), keeps every ring spread between 1.10% and 1.62% of the mean. At ff_hot both code
+sigmas are 0.671 LSB (unquantised 0.605 and 0.630), just above the 0.667 LSB that the code rows allow at tt,
+since a relative mismatch of the sense current grows with the code (17 and 22 there). At ss_cold the N code
+sigma is 0.503 LSB and every sample gave P code 2 (unquantised sigma 0.118 LSB).
 
 The Verilog-A model now holds both detectors. It found the same N and P codes as the transistors at every
 corner: N codes 7, 1 and 17 and P codes 8, 2 and 22 at tt, ss_cold and ff_hot (model bench). On the model, the
@@ -224,16 +232,20 @@ layout fails p_drain_phase_margin on the extraction, a code register loaded befo
 logic_bench, an open copy source in the drawn core fails LVS, and an open sense tap in the drawn P detector
 fails LVS.
 
-That `.ci/run` took 1,907 s of wall time and 9,848 s of CPU (user and system) on 8 cores, above the project's
-30-minute aim and 2-hour CPU budget, which stays open in signoff/pending (ci_run_cost). The top bench now
-simulates 216 kit cells of pb_sar at a relative tolerance of 5e-4, and the skew, top_skew and skew-mode mismatch
-runs are new. doc/bench_cpu.csv (`make bench-cpu`) gives every bench's CPU at every corner and, in per_top_tt,
-its ratio to the top bench at tt, which compares one machine with another better than seconds do. Run one by one
-there, the benches took 8,103 s of CPU, of which mismatch 2,006 s, top 1,598 s, skew 1,567 s, comp 1,136 s,
-top_skew 742 s and drift 282 s. The top bench took 525.8 s at tt, so mismatch costs 3.8 top runs and the whole
-bench set 15.4. In that record the top run at ff_hot exits non-zero, because `signoff sim` there also judges
-supply_calibrating, whose limit applies at tt alone; its CPU time is recorded all the same.
-`make flow` itself takes about 130 s of CPU (doc/flow.rst), and the flow bench only reads its results.
+That `.ci/run` took 994 s of wall time and 5,378 s of CPU (user and system) on 8 cores, within the
+project's 30 minutes and 2 CPU-hours, where the run before the P detector was drawn took 1,907 s and 9,848 s.
+The sign-off of signoff/pbias.toml took 828 s of that wall time, and its longest run, top_skew, about 413 s.
+The calibration, ring and top runs use the trapezoidal rule with a little damping, the top, feed and comparator
+benches a longer step limit, and pb_sar runs as the kit's cells only in the top and top_skew runs at tt, where
+the supply rows count its current (doc/design_review.rst gives the choice and its cost). The two longest runs
+start first. doc/bench_cpu.csv (`make bench-cpu`) gives every bench's CPU at every corner and, in per_top_tt, its
+ratio to the top bench at tt, which compares one machine with another better than seconds do. Run one by one
+there, the benches took 5,881 s of CPU, of which mismatch 1,731 s (6.0 top runs), skew 1,317 s (4.5), comp
+1,032 s (3.6), top at its three corners 473 s (1.6), top_skew 450 s (1.6) and drift 319 s (1.1). The top bench
+took 289.5 s at tt, so the whole bench set costs 20.3 top runs. The longest single simulation is top_skew's,
+450 s of CPU. In that record the top run at ff_hot exits non-zero, because `signoff sim` there also judges
+supply_calibrating, whose limit applies at tt alone; its CPU time is recorded all the same. `make flow` itself
+takes about 130 s of CPU (doc/flow.rst), and the flow bench only reads its results.
 
 ## Use
 
