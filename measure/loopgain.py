@@ -28,6 +28,8 @@ def read(path, vectors=VECTORS):
     frequency = data[:, 0]
     if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
         raise ValueError(f"{path}: the frequency column is not positive and rising")
+    if not np.all(np.isfinite(data)):
+        raise ValueError(f"{path}: not a number in the data")
     return frequency, {name: data[:, 3 * n + 1] + 1j * data[:, 3 * n + 2] for n, name in enumerate(vectors)}
 
 

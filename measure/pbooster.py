@@ -80,9 +80,6 @@ def report(folder):
         frequency_current, current_run = read(folder / f"booster{loop}_current.dat", ("probe",))
         if len(frequency) != len(frequency_current) or not np.allclose(frequency, frequency_current):
             raise ValueError(f"the two runs of booster {loop} have different frequencies")
-        for run_values in (voltage_run, current_run):
-            if not all(np.all(np.isfinite(values)) for values in run_values.values()):
-                raise ValueError(f"not a number in a run of booster {loop}")
         gain = loop_gain(voltage_run, current_run)
         printed.append(f"booster{loop}_loop_gain_db = {20 * np.log10(abs(gain[0])):.2f}")
 

@@ -19,6 +19,7 @@ import sys
 
 import numpy as np
 
+from measure import loopgain
 from measure.loopgain import NoLoopGain, margins
 
 # wrdata writes each vector as scale, real, imaginary
@@ -26,15 +27,7 @@ VECTORS = ("sp", "pg", "dp", "sg")
 
 
 def read(path):
-    data = np.loadtxt(path, ndmin=2)
-    if data.shape[1] != 3 * len(VECTORS) or data.shape[0] < 10:
-        raise ValueError(f"{path}: expected {3 * len(VECTORS)} columns and at least 10 rows, got {data.shape}")
-    frequency = data[:, 0]
-    if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
-        raise ValueError(f"{path}: the frequency column is not positive and rising")
-    if not np.all(np.isfinite(data)):
-        raise ValueError(f"{path}: not a number in the data")
-    return frequency, {name: data[:, 3 * n + 1] + 1j * data[:, 3 * n + 2] for n, name in enumerate(VECTORS)}
+    return loopgain.read(path, VECTORS)
 
 
 def amplifiers(gate_run, drain_run):

@@ -113,3 +113,13 @@ def test_reader_takes_named_vectors(tmp_path):
         loopgain.read(path, ("a", "b", "c"))
     with pytest.raises(ValueError):
         loopgain.read(path, ("a",))
+
+
+def test_not_a_number_in_the_data_fails(tmp_path):
+    frequency = np.logspace(0, 3, 31)
+    response = np.ones_like(frequency)
+    response[7] = np.nan
+    path = tmp_path / "nan.dat"
+    np.savetxt(path, np.column_stack([frequency, response, 0 * response]))
+    with pytest.raises(ValueError, match="not a number"):
+        loopgain.read(path, ("a",))
