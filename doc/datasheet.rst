@@ -186,9 +186,10 @@ the compare-node voltage for a DAC word from the sense current's law in VGS, VDS
 ratio, the DAC's unit and bit errors, R_L, VMID and the comparator's offset. The model bench takes these from
 block runs on transistors at a corner and runs pb_sar's search on the model, and row model_agreement compares
 its code with a calibration on transistors at the same corner. At tt, ss_cold and ff_hot both give codes 7, 1
-and 17, and the unquantised codes differ by at most 0.005 LSB (model bench, extracted core). The model also holds
+and 17, and the unquantised codes differ by at most 0.005 LSB (model bench, extracted core and P detector, in the
+clean-clone CI run). The model also holds
 the P detector (MSP's law, the copy ratio and the two loops' offsets), and row model_p_agreement compares its P
-code with a skew-mode calibration: both give 8, 2 and 22, within 0.009 LSB unquantised.
+code with a skew-mode calibration: both give 8, 2 and 22, within 0.010 LSB unquantised.
 
 For the sweep, the blocks ran at -40, 27 and 125 C for each of ss, tt, ff, sf and fs at 1.2 V, and the model ran
 the search every 5 C from -40 to 125 C (doc/model_records.rst, ``make model-temperature``). The codes of ss, tt
