@@ -55,7 +55,8 @@ Parameter                        Range                 Note
 Supply VDD                       1.08 to 1.32 V
 Junction temperature             -40 to 125 C
 Process                          ss, tt, ff, sf, fs    sf and fs need the skew mode (SKEW high)
-IREF                             100 uA                the benches deliver it through a PMOS mirror
+IREF                             100 uA                must not move with VDD. The benches' PMOS mirror has a supply
+                                                       of its own, held at the corner's supply
 IREF source compliance           0.29 V below VDD      the pin sits at up to 0.79 V at ss, 125 C and 1.08 V
 VREF_G, VREF_D source            1 kohm                as in every bench
 CLK                              10 MHz, 50% duty      edges of 0.1 ns through 100 ohm in the benches
@@ -353,7 +354,9 @@ temperature range and runs at the other keeps its code, and its error against a 
 figure of row frequency_after_drift.
 
 **IREF accuracy.** Every figure assumes the 100 uA reference of the benches. The DAC unit and the feed follow the
-reference in proportion, so a reference that is 5% low gives a feed 5% low and codes about 5% high.
+reference in proportion, so a reference that is 5% low gives a feed 5% low and codes about 5% high. A reference
+that moves with VDD moves the feed at a held code by as much. The benches' PMOS mirror with its supply on VDD
+itself fails row feed_supply at ss and 125 C, because at 1.08 V the IREF pin leaves it too little headroom.
 
 Plots and records
 -----------------
