@@ -283,3 +283,7 @@ different widths, whose gate contacts sat at different heights (Cnt.h), so each 
 stacks landing on the VSS rail overlapped its Via1 array (V1.a), so they start on the rail's Metal2. Two VCASP
 drops landed 0.35 um apart on one track (V3.b), so XMBS's drain sits under the pass array's VCASP drop. The upper
 tie strip had 0.2 um of n-well around it against 0.24 um (NW.e), so the well was widened.
+
+**TopVia1 cuts off their Metal5.** The TopVia1 cuts of SCC, DP, CG1 and CG2 sat on their via stacks' 0.4 um
+Metal5 pads, which a 0.42 um cut overhangs, against the 0.1 um enclosure of TV1.c. The sign-off's DRC run did
+not report them. Fix: every TopVia1 is drawn by one helper that puts it on a Metal5 pad with that enclosure.

@@ -139,6 +139,12 @@ class Drawing:
             if i + 1 < len(levels):
                 self.box(VIAS[metal], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
 
+    def topvia(self, x, y, net):
+        """TopVia1 cut centred at x, y on its own Metal5 pad, the TopMetal1 above drawn by the caller."""
+        # Pad at the 0.1 um enclosure of TV1.c, since the 0.42 um cut overhangs a via stack's 0.4 um pad.
+        self.box("Metal5", x - 0.31, y - 0.31, x + 0.31, y + 0.31, net)
+        self.box("TopVia1", x - 0.21, y - 0.21, x + 0.21, y + 0.21)
+
     def cuts(self, via, x1, y1, x2, y2):
         """Array of via cuts filling a rectangle, 0.19 um cuts at the wide-array pitch of 0.48 um."""
         pitch = 0.48

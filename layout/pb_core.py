@@ -406,8 +406,7 @@ def passives(d, x_gc):
     xc, yc = 36.0, 4.0
     d.pcell("cmim", {"w": w, "l": l}, xc, yc)
     # top plate to the resistor on TopMetal1
-    d.box("TopVia1", x_cc - 0.21, yh - 0.21, x_cc + 0.21, yh + 0.21)
-    d.box("Metal5", x_cc - 0.31, yh - 0.31, x_cc + 0.31, yh + 0.31, "CC")
+    d.topvia(x_cc, yh, "CC")
     d.box("TopMetal1", 60.0, yh - 0.82, x_cc + 0.82, yh + 0.82, "CC")
     d.box("TopMetal1", 60.0, yh - 0.82, 62.0, yc + 1.0, "CC")
     # bottom plate up to N1

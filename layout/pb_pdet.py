@@ -752,7 +752,7 @@ def passives(d, ch):
     xc, yc = 8.1, YPT - 0.1 - um(l)
     d.pcell("cmim", {"w": w, "l": l}, xc, yc)
     d.via(x_scc, yh, "Metal1", "Metal5", "SCC")
-    d.box("TopVia1", x_scc - 0.21, yh - 0.21, x_scc + 0.21, yh + 0.21)
+    d.topvia(x_scc, yh, "SCC")
     d.box("TopMetal1", x_scc - 0.82, yh - 0.82, x_scc + 0.82, yc + 2.0, "SCC")
     # bottom plate onto the SX track
     xsx = 30.0
@@ -766,7 +766,7 @@ def passives(d, ch):
     d.via(xd + 9.5, TRACKS["SG"], "Metal4", "Metal5", "SG")
     xt = xd + um(w) + 2.2
     d.via(xt, TRACKS["DP"], "Metal4", "Metal5", "DP")
-    d.box("TopVia1", xt - 0.21, TRACKS["DP"] - 0.21, xt + 0.21, TRACKS["DP"] + 0.21)
+    d.topvia(xt, TRACKS["DP"], "DP")
     d.box("TopMetal1", xd + um(w) - 2.0, TRACKS["DP"] - 0.82, xt + 0.82, TRACKS["DP"] + 0.82, "DP")
     ch.reach("DP", xt)
 
@@ -780,7 +780,7 @@ def passives(d, ch):
         ym = yb + um(l) / 2
         d.vwire("Metal3", xcg, ym, YNT + 0.43, net)
         d.via(xcg, ym, "Metal3", "Metal5", net)
-        d.box("TopVia1", xcg - 0.21, ym - 0.21, xcg + 0.21, ym + 0.21)
+        d.topvia(xcg, ym, net)
         d.box("TopMetal1", min(xcg, xb + 1.0) - 0.82, ym - 0.82, max(xcg, xb + um(w) - 1.0) + 0.82, ym + 0.82, net)
         xv = xb + um(w) / 2
         d.box("Metal5", xv - 0.5, yb + um(l), xv + 0.5, YP1 + 0.3, "VSS")

@@ -21,6 +21,11 @@ try:
             sizes.same_row(*args["row"])
         else:
             sizes.check()
+    elif case == "topvia":
+        d = Drawing("case")
+        d.topvia(args["x"], args["y"], "N")
+        result = {layer: [[round(v, 3) for v in (b.left, b.bottom, b.right, b.top)]
+                          for name, net, b in d.shapes if name == layer] for layer in ("Metal5", "TopVia1")}
     else:
         d = Drawing("case")
         cell = d.pcell(args["name"], args["params"], 0, 0)
@@ -106,3 +111,13 @@ def test_pcell_unknown_key_or_bare_number_is_refused(python):
     assert run(python, "pcell", name="nmos", params={"w": "2", "l": "0.5u"})[0] == "ValueError"
     assert run(python, "pcell", name="nmos", params={"w": 2, "l": "0.5u"})[0] == "ValueError"
     assert run(python, "pcell", name="rsil", params={"w": "0.5u", "l": "10u", "SegmentSpacing": "2"})[0] == "ValueError"
+
+
+# TopVia1 landing
+
+def test_topvia_cut_lies_inside_its_metal5_pad(python):
+    # 0.42 um cut with 0.1 um of Metal5 round it, off-centre so that swapped x and y show
+    kind, boxes = run(python, "topvia", x=3.0, y=7.5)
+    assert kind == "ok"
+    assert boxes["TopVia1"] == [[2.79, 7.29, 3.21, 7.71]]
+    assert boxes["Metal5"] == [[2.69, 7.19, 3.31, 7.81]]
