@@ -287,3 +287,10 @@ tie strip had 0.2 um of n-well around it against 0.24 um (NW.e), so the well was
 **TopVia1 cuts off their Metal5.** The TopVia1 cuts of SCC, DP, CG1 and CG2 sat on their via stacks' 0.4 um
 Metal5 pads, which a 0.42 um cut overhangs, against the 0.1 um enclosure of TV1.c. The sign-off's DRC run did
 not report them. Fix: every TopVia1 is drawn by one helper that puts it on a Metal5 pad with that enclosure.
+
+**Two drawings at once could not load the kit's PCells.** The sign-off plants the core's and the detector's
+loop faults side by side, and each rebuilds its layout, so two drawing scripts load the kit's PCell library at
+the same moment. The library writes each preprocessed PCell module under a fixed name in the temporary folder
+and deletes it once loaded, so one process could delete the other's file, and the detector's build stopped. Of
+60 loads started three at a time, 15 failed. Fix: drawing.py loads the library with a temporary folder of its
+own, and no load of 60 then failed.

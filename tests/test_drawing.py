@@ -1,4 +1,5 @@
 import json
+import os
 import subprocess
 from pathlib import Path
 
@@ -121,3 +122,16 @@ def test_topvia_cut_lies_inside_its_metal5_pad(python):
     assert kind == "ok"
     assert boxes["TopVia1"] == [[2.79, 7.29, 3.21, 7.71]]
     assert boxes["Metal5"] == [[2.69, 7.19, 3.31, 7.81]]
+
+
+# Kit PCell library loading
+
+def test_drawing_loads_with_the_shared_temporary_folder_blocked(python, tmp_path):
+    # A folder under the kit's fixed name stands for another drawing's file, and the shared folder is left as found
+    (tmp_path / "via_stack_code_pre.py").mkdir()
+    script = "import tempfile, layout.drawing; print(tempfile.gettempdir())"
+    env = dict(os.environ, TMPDIR=str(tmp_path))
+    result = subprocess.run([python, "-c", script], capture_output=True, text=True, env=env)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert result.stdout.strip().splitlines()[-1] == str(tmp_path)
+    assert [p.name for p in tmp_path.iterdir()] == ["via_stack_code_pre.py"]
