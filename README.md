@@ -232,20 +232,21 @@ layout fails p_drain_phase_margin on the extraction, a code register loaded befo
 logic_bench, an open copy source in the drawn core fails LVS, and an open sense tap in the drawn P detector
 fails LVS.
 
-That `.ci/run` took 994 s of wall time and 5,378 s of CPU (user and system) on 8 cores, within the
-project's 30 minutes and 2 CPU-hours, where the run before the P detector was drawn took 1,907 s and 9,848 s.
-The sign-off of signoff/pbias.toml took 828 s of that wall time, and its longest run, top_skew, about 413 s.
-The calibration, ring and top runs use the trapezoidal rule with a little damping, the top, feed and comparator
-benches a longer step limit, and pb_sar runs as the kit's cells only in the top and top_skew runs at tt, where
-the supply rows count its current (doc/design_review.rst gives the choice and its cost). The two longest runs
-start first. doc/bench_cpu.csv (`make bench-cpu`) gives every bench's CPU at every corner and, in per_top_tt, its
-ratio to the top bench at tt, which compares one machine with another better than seconds do. Run one by one
-there, the benches took 5,881 s of CPU, of which mismatch 1,731 s (6.0 top runs), skew 1,317 s (4.5), comp
-1,032 s (3.6), top at its three corners 473 s (1.6), top_skew 450 s (1.6) and drift 319 s (1.1). The top bench
-took 289.5 s at tt, so the whole bench set costs 20.3 top runs. The longest single simulation is top_skew's,
-450 s of CPU. In that record the top run at ff_hot exits non-zero, because `signoff sim` there also judges
-supply_calibrating, whose limit applies at tt alone; its CPU time is recorded all the same. `make flow` itself
-takes about 130 s of CPU (doc/flow.rst), and the flow bench only reads its results.
+That `.ci/run` took 1,695 s of wall time and 9,696 s of CPU (user and system) on 8 cores. On that machine the top
+bench at tt, run alone afterwards by `make time-top`, took 435 s of CPU against the 289.5 s of doc/bench_cpu.csv.
+The run therefore cost 22.3 top runs, where the project's 2 CPU-hours are 24.9 top runs at the speed of that
+record, and its wall time scales to about 19 minutes there. The sign-off of signoff/pbias.toml took 1,405 s of
+that wall time, and its longest run, top_skew, about 610 s. The calibration, ring and top runs use the trapezoidal
+rule with a little damping, the top, feed and comparator benches a longer step limit, and pb_sar runs as the kit's
+cells only in the top and top_skew runs at tt, where the supply rows count its current (doc/design_review.rst
+gives the choice and its cost). The two longest runs start first. doc/bench_cpu.csv (`make bench-cpu`) gives every
+bench's CPU at every corner and, in per_top_tt, its ratio to the top bench at tt, which compares one machine with
+another better than seconds do. Run one by one there, the benches took 5,881 s of CPU, of which mismatch 1,731 s
+(6.0 top runs), skew 1,317 s (4.5), comp 1,032 s (3.6), top at its three corners 473 s (1.6), top_skew 450 s (1.6)
+and drift 319 s (1.1). The top bench took 289.5 s at tt, so the whole bench set costs 20.3 top runs. The longest
+single simulation is top_skew's, 450 s of CPU. In that record the top run at ff_hot exits non-zero, because
+`signoff sim` there also judges supply_calibrating, whose limit applies at tt alone; its CPU time is recorded all
+the same. `make flow` itself takes about 130 s of CPU (doc/flow.rst), and the flow bench only reads its results.
 
 ## Use
 
